@@ -1,0 +1,61 @@
+# swdraft build
+
+SHELL := /bin/bash
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := sw_cstage sw_tapcap
+BUILD := build
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/swdraft.toml
+
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+DRAW := magic/draw.tcl magic/build.tcl template/swdraft.tcl
+
+.PHONY: all netlists layout lef test check ring17 pending clean
+
+all: netlists layout
+
+netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# schematic netlists
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory' \
+	    -o $(abspath $(BUILD)/xschem) -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
+
+# layout, GDS and LEF from the Magic scripts
+$(BUILD)/gds/%.gds: magic/%.tcl $(DRAW)
+	@mkdir -p $(BUILD)
+	CELL=$* BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) magic/build.tcl > $(BUILD)/$*.magic.log 2>&1 \
+	    || { cat $(BUILD)/$*.magic.log; exit 1; }
+
+# committed LEF, taken from a fresh build; signoff's rebuilt check compares them
+lef: layout
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+
+test:
+	tclsh tests/all.tcl
+
+check: all
+	tclsh tests/all.tcl
+	signoff run $(CONFIG)
+
+ring17: all
+	signoff run $(CONFIG) || true
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,8 @@
+# sw_tapcap layout: well and substrate ties under the rails, nothing between
+
+source [file join [file dirname [info script]] draw.tcl]
+
+draw::start sw_tapcap [expr {2 * $::template::site_width}] 1 2
+property LEFclass "CORE WELLTAP"
+
+set errors [draw::finish $::magdir $::gdsdir $::lefdir]

@@ -1,0 +1,72 @@
+# swdraft slice template
+#
+# Every layout script, the tiler and the LEF writer source this file. Lengths
+# are in micrometres. The kit figures are those of sg13g2_inv_1 in the kit's
+# GDS; tests/template.test reads them back from the kit.
+
+namespace eval template {
+
+    # row
+    variable site_name      CoreSite
+    variable site_width     0.48
+    variable row_height     3.78
+
+    # rails, Metal1, centred on the bottom and top edges
+    variable rail_width     0.44
+
+    # wells and implant, as in sg13g2_inv_1
+    variable nwell_bottom   1.75
+    variable nwell_top      4.17
+    variable nwell_overhang 0.24
+    variable psd_bottom     1.76
+    variable psd_top        3.60
+    variable psd_overhang   0.07
+    variable ptap_bottom   -0.15
+    variable ptap_top       0.15
+    variable ntap_bottom    3.63
+    variable ntap_top       3.93
+
+    # device bands: no gate may leave them, so that the implant band above
+    # stays exactly the kit's
+    variable ndiff_bottom   0.45
+    variable ndiff_top      1.44
+    variable pgate_bottom   2.06
+    variable pgate_top      3.30
+    variable gate_contact_y 1.68
+
+    # Ring-stage width, shared by every ring stage. sw_rstage sets it: 30
+    # transistors in 17 gate columns and about five diffusion breaks, plus the
+    # two K pin vias at the right edge (doc/template.rst).
+    variable ring_stage_sites 22
+    variable ring_stage_width [expr {$ring_stage_sites * $site_width}]
+    variable ring_stage_columns 17
+    variable ring_stage_breaks 5
+
+    # Metal2 handshake tracks, centre y
+    variable track_forward  1.68
+    variable track_reverse  2.10
+    variable track_ks       2.52
+    variable track_kz       2.94
+
+    # Metal3 macro tracks, centre y
+    variable track_vb       0.84
+    variable track_rst      1.68
+    variable track_ldhigh   2.52
+    variable track_ldlow    3.36
+
+    # track wires, wide enough to enclose a via cut on both sides
+    variable track_width    0.21
+
+    # kit rules the template leans on
+    variable metal2_width   0.20
+    variable metal2_space   0.21
+    variable metal3_width   0.20
+    variable metal3_space   0.21
+    variable track_pitch    0.42
+    variable column_pitch   0.51
+    variable break_width    0.61
+    variable nwell_to_ndiff 0.31
+    variable nwell_over_pdiff 0.31
+    variable gate_to_tap    0.30
+    variable psd_bloat      0.30
+}
