@@ -2,7 +2,7 @@
 #
 # Every layout script, the tiler and the LEF writer source this file. Lengths
 # are in micrometres. The kit figures are those of sg13g2_inv_1 in the kit's
-# GDS; tests/template.test reads them back from the kit.
+# GDS.
 
 namespace eval template {
 
@@ -34,13 +34,15 @@ namespace eval template {
     variable pgate_top      3.30
     variable gate_contact_y 1.68
 
-    # Ring-stage width, shared by every ring stage. sw_rstage sets it: 30
-    # transistors in 17 gate columns and about five diffusion breaks, plus the
-    # two K pin vias at the right edge (doc/template.rst).
-    variable ring_stage_sites 22
+    # Ring-stage width, shared by every ring stage and set by sw_rstage: the
+    # plan's NOR-Left core with RST and LD comes to about 32 transistors, the
+    # kit's latches and flip-flops take 0.35 to 0.45 um a transistor, and the
+    # two K pin vias need one more site at the right edge.
+    variable rstage_transistors 32
+    variable kit_um_per_transistor 0.40
+    variable kpin_room 0.48
+    variable ring_stage_sites 28
     variable ring_stage_width [expr {$ring_stage_sites * $site_width}]
-    variable ring_stage_columns 17
-    variable ring_stage_breaks 5
 
     # Metal2 handshake tracks, centre y
     variable track_forward  1.68
@@ -63,8 +65,6 @@ namespace eval template {
     variable metal3_width   0.20
     variable metal3_space   0.21
     variable track_pitch    0.42
-    variable column_pitch   0.51
-    variable break_width    0.61
     variable nwell_to_ndiff 0.31
     variable nwell_over_pdiff 0.31
     variable gate_to_tap    0.30
