@@ -26,10 +26,16 @@ netlists: $(NETLISTS)
 layout: $(LAYOUTS)
 
 # schematic netlists
+# Make HOME/.xschem first: xschem may exit 1 with no netlist without it. Keep undo
+# in memory so that runs started together do not clash. lvs_netlist makes the top
+# cell a .subckt, but it also turns the kit's transistors into M cards, so each one
+# in the schematics overrides lvs_format to keep the X card that ngspice needs.
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory' \
-	    -o $(abspath $(BUILD)/xschem) -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set undo_type memory' \
+	    -o $(abspath $(BUILD)/xschem) -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1 \
+	    || { cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
 
 # layout, GDS and LEF from the Magic scripts
@@ -45,9 +51,12 @@ lef: layout
 test:
 	tclsh tests/all.tcl
 
+# unit tests first, then signoff whole; each prints its wall time for the CI log
 check: all
-	tclsh tests/all.tcl
-	signoff run $(CONFIG)
+	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
+	    echo "=== unit tests: $$(( $$(date +%s) - start )) s wall"; exit $$status
+	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
+	    echo "=== signoff run: $$(( $$(date +%s) - start )) s wall"; exit $$status
 
 ring17: all
 	signoff run $(CONFIG) || true

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, and a second time by
+reading the plan and the specification. This table keeps each failing case
+found, in the project's terms, with what was done about it and what covers it
+now. Numbers in the first ten rows are the reviewers' runs on the kit's models
+without layout parasitics; the run named in the last column measures them
+again on the extracted netlists once its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - No-Draft by a plain pull-up on K opens a DC path from VDD through K,
+       the reverse PMOS, the gate output and the forward NMOS. K settles near
+       0.64 V at 9.5 uA a gate, and a pull-up strong enough to hold K lifts
+       the gate output near the latch's switching point, so a false set adds
+       tokens.
+     - high
+     - No-Draft holds K at a constant level with a limited current; the
+       strongest setting keeps the gate output below 10 % of VDD, and RST
+       turns the control off.
+     - kctl bench, row kctl_out_level, at tt and ss (sw_kctl not built; on
+       signoff/pending)
+   * - 2
+     - Anti-Draft by a pull-up current alone cannot make K rise: K starts
+       each interval at VDD, above its resting level.
+     - high
+     - A small capacitor from the falling early input kicks K below its
+       resting level; the control current then lifts it. A one-gate bench
+       shows the rise before sw_kctl is drawn.
+     - kctl bench, row kctl_k_rise (not built; on signoff/pending)
+   * - 3
+     - One VB for every corner: the same bias is No-Draft at tt and Draft at
+       ss, because the control current near threshold follows VDD - VB -
+       abs(Vtp).
+     - medium
+     - Each setting is a VB value per corner, found by a sweep and given in
+       the sw_kctl datasheet.
+     - kctl bench sweep and datasheet (not built)
+   * - 4
+     - Long channels on NMOS: the kit's NMOS leak more as L grows, so a
+       long-channel keeper NMOS raises leakage instead of cutting it.
+     - high
+     - Keeper and feedback PMOS in sw_cstage are 0.5 um long; its keeper and
+       feedback NMOS stay at 0.13 um and are weak by a 0.15 um width and, in
+       the feedback, a stack of two. The measured table is in the sw_cstage
+       datasheet.
+     - bench/channel_length.tcl (doc/reports/channel_length.rst); hold bench,
+       row hold_cstage; per-slice leakage comes with the leak bench
+   * - 5
+     - A ratioed latch with long-channel inverters in the forward path makes
+       the NOR stage four times slower than planned.
+     - high
+     - The node that drives the NOR stage's output inverter is driven on both
+       edges by short-channel devices; the long-channel pair only keeps state.
+       Rise and fall from F to Y match within 10 %.
+     - sw_norl and sw_norr one-stage bench and Liberty arcs (issue 3)
+   * - 6
+     - With an odd token count and inverting stages, each token's edge at a
+       stage flips every lap, so single-lap intervals alternate by the rise
+       and fall difference and hide the drift.
+     - medium
+     - Intervals are means over two consecutive laps, drift is fitted to lap
+       pairs, and the alternation is its own figure. Rise and fall delays are
+       matched: sw_cstage is sized for it.
+     - row delay_cstage_match (own row, signoff/swdraft.toml); ring benches
+       (not built)
+   * - 7
+     - CI time: with measured simulation speed and lap times, 40 laps of
+       every ring and setting take 36 to 68 wall minutes on two cores before
+       anything else.
+     - high
+     - CI runs 10 laps, the macro's No-Draft and Anti-Draft at tt only, and
+       saves only Y. The 400-lap study runs outside CI.
+     - wall time of each step in the CI log
+   * - 8
+     - sw_rstage Liberty with arcs from F and R only misses arcs that switch
+       Y: RST rising with LD different from Y, LD changing under RST, and RST
+       falling in an enabled state.
+     - medium
+     - Arcs from RST and LD to Y with when conditions.
+     - liberty and arcs checks of sw_rstage (not built)
+   * - 9
+     - Starting No-Draft and Anti-Draft only from the near-even reset load
+       shows nothing about the control, since even and bunched spacing can
+       both be stable.
+     - medium
+     - The study also starts from a bunched load (tokens at stages 0, 2 and
+       4) and makes one run where VB steps from Draft to Anti-Draft halfway.
+     - make study report (not written)
+   * - 10
+     - The plan called the ring bubble-limited; with 3 tokens in 17 stages it
+       is token-limited, and the reverse input leads by about 11/3 forward
+       delays.
+     - low
+     - Wording fixed in the plan.
+     - none needed
+   * - 11
+     - A ring that never moves after reset passes every token-count row: three
+       tokens loaded, three left, none lost or duplicated. Only Draft has a
+       laps row, so a dead gate-level model or a stalled No-Draft or
+       Anti-Draft macro ships green.
+     - high
+     - Rows of the project's own, added with the parts: at least 10 laps by
+       every token in gatesim and in the No-Draft and Anti-Draft macro runs,
+       counted from output edges after RST falls; a run with too few edges
+       fails.
+     - gatesim and ring benches (not built; the rule stands in
+       signoff/pending)
+   * - 12
+     - The K-rise row reads the total rise of K over 2 ns. A control that
+       brings K back within 0.5 ns reads 30 mV and passes, yet K is flat for
+       the rest of the interval, which is No-Draft: the row cannot tell the
+       two settings apart.
+     - medium
+     - For both KS and KZ, measure K and the F to Y delay at leads of 0.5, 1
+       and 1.5 times the macro's own lead at each corner; in Anti-Draft K
+       must rise and the delay fall from each lead to the next.
+     - kctl bench (not built; the rule stands in signoff/pending)
+   * - 13
+     - The leakage row divides by "the same ring built from sg13g2_stdcell"
+       without naming the gates or their drives, so the team that must meet
+       the limit also chooses its reference.
+     - medium
+     - The reference stage is fixed before the leak bench: the smallest-drive
+       kit gates that make the handshake with RST and LD, with no K-control
+       counterpart, used unchanged.
+     - leak bench (not built; the rule stands in signoff/pending)
+
+Rows 11 to 13 come from the second reading and were found by reasoning; none
+was simulated here, because the parts they concern are not built yet.
+
+Checked and found sound in the first review: the handshake table and token
+convention, the forward input arriving last, the Left and Right mechanism,
+S and Z never high together, the .ic start of the release-1 rings, the
+planted faults and their checks, the Charlie tolerance, and room for four
+Metal2 and four Metal3 tracks between the rails. Metal2 is the kit's vertical
+routing layer, so the horizontal handshake tracks work against the router in
+a placed block; the routed block will show how much.

@@ -1,0 +1,83 @@
+Slice template
+==============
+
+Every slice is drawn from template/swdraft.tcl, which fixes what makes slices
+abut each other and the kit's cells. Layout scripts read their numbers from it
+and repeat none, so changing a value there and rebuilding redraws every slice.
+template/check.tcl holds the rules the values must keep, and
+tests/template.test checks them, including a case just past each limit, and
+compares the kit figures with sg13g2_inv_1 in the kit's GDS.
+
+Row
+---
+
+Slices are row cells on the kit's CoreSite, 0.48 um by 3.78 um. Metal1 rails
+0.44 um wide run centred on the bottom (VSS) and top (VDD) edges, with a
+substrate tie under VSS and a well tie under VDD in every slice, one contact a
+site, as in the kit's cells. No tap cells are needed in a row. NWell and pSD
+reach past the side edges exactly as in sg13g2_inv_1, so a slice meets a kit
+cell or another slice in either orientation with merged wells and implant.
+
+Magic grows pSD only around p diffusion, so the scripts add the kit's pSD band
+as mask hints and keep every PMOS gate inside a band whose grown pSD stays
+within it. NMOS keep 0.31 um from the well and 0.30 um from the tap.
+
+Ring-stage width
+----------------
+
+Every ring stage has the same width, so that any stage can replace any other
+and a ring tiles by abutment alone. The widest stage of the plan, sw_rstage,
+sets it: the NOR-Left core (two input inverters, two NOR2 gates, short-channel
+drivers on both edges of the latch node, the keeping pair and the output
+inverter) comes to 22 transistors, and RST and LD, which force the latch and
+hold both decisions off, add about ten more. The kit's latches and flip-flops
+take 0.35 to 0.45 um a transistor, so at 0.40 um the core needs 12.8 um; the
+two K pin vias at the right edge need one more site. The width is 28 sites,
+13.44 um.
+
+Tracks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Track
+     - Centre y (um)
+     - Use
+   * - Metal2
+     - forward
+     - 1.68
+     - F from the left edge, Y to the right edge
+   * - Metal2
+     - reverse
+     - 2.10
+     - Y from the left edge, R to the right edge
+   * - Metal2
+     - KS
+     - 2.52
+     - set-gate K node, right edge of NOR stages
+   * - Metal2
+     - KZ
+     - 2.94
+     - reset-gate K node, right edge of NOR stages
+   * - Metal3
+     - VB
+     - 0.84
+     - drafting-control bias of the macro
+   * - Metal3
+     - RST
+     - 1.68
+     - reset of the macro
+   * - Metal3
+     - LD high, LD low
+     - 2.52, 3.36
+     - the macro's two load lines
+
+Track wires are 0.21 um wide, so that a via cut is enclosed on both sides,
+and lie on the router's 0.42 um grid. In a ring row the forward track of one
+stage meets the next stage's forward track, so Y of stage i reaches F of stage
+i+1, and the reverse track carries Y of stage i+1 back to R of stage i.
+Slices that are not ring stages keep the tracks clear at their edges. A placed
+block gives ring stages one site of padding on each side, so that their edge
+pins never touch another cell's.
