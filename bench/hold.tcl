@@ -1,0 +1,51 @@
+source [file join [file dirname [file normalize [info script]]] hold_parse.tcl]
+
+proc hold::deck {header netlist} {
+    variable states
+    set lines [list "* sw_cstage hold states" \
+        ".include \"$header\"" ".include \"$netlist\"" "" \
+        "vdd vdd 0 {vdd}" "vss vss 0 0"]
+
+    # one instance a state
+    dict for {state setting} $states {
+        lassign $setting f r held
+        lappend lines "" \
+            "vf_$state f_$state 0 [expr {$f ? "{vdd}" : 0}]" \
+            "vr_$state r_$state 0 [expr {$r ? "{vdd}" : 0}]" \
+            "x_$state f_$state r_$state y_$state vdd vss sw_cstage" \
+            ".nodeset v(y_$state)=[expr {$held ? "{vdd}" : 0}]"
+    }
+
+    lappend lines "" ".op" "" ".control" "run"
+    foreach state [dict keys $states] {
+        lappend lines "print v(y_$state)"
+    }
+    # Quit here, or batch mode runs the .op a second time and prints every node.
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+if {[catch {
+    set dir $env(SIGNOFF_DIR)
+    set vdd $env(SIGNOFF_VDD)
+
+    set deck [file join $dir hold.spice]
+    set channel [open $deck w]
+    puts -nonewline $channel [hold::deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    close $channel
+
+    set values [hold::parse [hold::simulate $dir hold.spice] $vdd]
+    set errors [hold::errors $values $vdd]
+    set worst [hold::worst $errors]
+} message]} {
+    puts stderr "hold: $message"
+    exit 1
+}
+
+# report
+dict for {state y} $values {
+    puts [format "state %s: Y at %.7f V, %.3g %% of VDD from its rail" \
+        $state $y [dict get $errors $state]]
+}
+puts "worst state: $worst"
+puts [format "error_pct = %.4g" [dict get $errors $worst]]

@@ -1,0 +1,106 @@
+namespace eval hold {
+    # hold states: name, F, R, held rail
+    variable states {
+        f1r1_y0 {1 1 0}
+        f1r1_y1 {1 1 1}
+        f0r0_y0 {0 0 0}
+        f0r0_y1 {0 0 1}
+    }
+
+    # ngspice exits 0 after a failed operating point, so these lines void a run
+    variable failures {(?i)\merror|simulation\(s\) aborted|doAnalyses:|solution failed}
+
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# ngspice run
+proc hold::simulate {dir deck {program ngspice}} {
+    set here [pwd]
+    cd $dir
+    try {
+        set status [catch {exec {*}$program -b $deck 2>@1} output options]
+    } finally {
+        cd $here
+    }
+    set log [file join $dir [file rootname [file tail $deck]].log]
+    set channel [open $log w]
+    puts $channel $output
+    close $channel
+
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "$program exited with status [lindex $code 2], see $log"
+        }
+        error "cannot run $program: $output"
+    }
+    return $output
+}
+
+# held Y of each state
+proc hold::parse {output vdd} {
+    variable states
+    variable failures
+    variable number
+
+    if {![regexp $number $vdd] || [scan $vdd %g supply] != 1 || $supply <= 0} {
+        error "supply '$vdd' is not a positive number"
+    }
+    set low [expr {-0.1 * $supply}]
+    set high [expr {1.1 * $supply}]
+
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp $failures $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+        if {![regexp {^\s*v\(y_(\w+)\)\s*=(.*)$} $line -> state text]} {
+            continue
+        }
+        set text [string trim $text]
+        if {![dict exists $states $state]} {
+            error "unexpected state $state"
+        }
+        if {[dict exists $values $state]} {
+            error "state $state printed twice"
+        }
+        if {![regexp $number $text]} {
+            error "state $state: Y is '$text', not a number"
+        }
+        # Scan rather than expr, which reads a leading zero as octal.
+        scan $text %g y
+        if {$y < $low || $y > $high} {
+            error "state $state: Y at $text V is outside $low to $high V"
+        }
+        dict set values $state $y
+    }
+
+    foreach state [dict keys $states] {
+        if {![dict exists $values $state]} {
+            error "state $state: no Y printed"
+        }
+    }
+    return $values
+}
+
+# distance from the held rail, percent of supply
+proc hold::errors {values vdd} {
+    variable states
+    scan $vdd %g supply
+    set result [dict create]
+    dict for {state y} $values {
+        set rail [expr {[lindex [dict get $states $state] 2] * $supply}]
+        dict set result $state [expr {abs($y - $rail) * 100.0 / $supply}]
+    }
+    return $result
+}
+
+proc hold::worst {errors} {
+    set worst ""
+    dict for {state pct} $errors {
+        if {$worst eq "" || $pct > [dict get $errors $worst]} {
+            set worst $state
+        }
+    }
+    return $worst
+}
