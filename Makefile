@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 DRAW := magic/draw.tcl magic/build.tcl template/swdraft.tcl
 
-.PHONY: all netlists layout lef test check ring17 pending clean
+.PHONY: all netlists layout lef test check ring17 pending reports clean
 
 all: netlists layout
 
@@ -47,6 +47,10 @@ $(BUILD)/gds/%.gds: magic/%.tcl $(DRAW)
 # committed LEF, taken from a fresh build; signoff's rebuilt check compares them
 lef: layout
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+
+# generated report pages, committed
+reports:
+	tclsh bench/channel_length.tcl
 
 test:
 	tclsh tests/all.tcl
