@@ -1,7 +1,9 @@
-"""Print the row figures of one sg13g2_stdcell cell as `name = number` lines, in um.
+"""Print the row figures of one cell as `name = number` lines, in um.
 
-Run with $PYTHON_EXE, whose klayout module reads the kit's GDS:
+Run with $PYTHON_EXE, whose klayout module reads the GDS:
     $PYTHON_EXE tools/kit_cell.py sg13g2_inv_1
+    $PYTHON_EXE tools/kit_cell.py sw_cstage build/gds/sw_cstage.gds lef/sw_cstage.lef
+Without files it reads the kit's sg13g2_stdcell GDS and LEF.
 """
 
 import os
@@ -23,10 +25,26 @@ def kit_folder():
     return os.path.join(root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 
 
-def lef_site(lef, cell):
-    with open(lef) as handle:
-        lines = [line.split() for line in handle]
+def read_words(path):
+    with open(path) as handle:
+        return [line.split() for line in handle]
 
+
+def site_size(lines, site):
+    inside = False
+    for words in lines:
+        if words == ["SITE", site]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"] and words[2:3] == ["BY"]:
+            return float(words[1]), float(words[3])
+        elif inside and words == ["END", site]:
+            break
+    return None
+
+
+def lef_site(lef, cell):
+    """Size of the cell's site, from its own LEF or else from the kit's."""
+    lines = read_words(lef)
     site = None
     inside = False
     for words in lines:
@@ -40,15 +58,15 @@ def lef_site(lef, cell):
     if site is None:
         sys.exit(f"kit_cell: {cell} has no site in {lef}")
 
-    inside = False
-    for words in lines:
-        if words == ["SITE", site]:
-            inside = True
-        elif inside and words[:1] == ["SIZE"] and words[2:3] == ["BY"]:
-            return float(words[1]), float(words[3])
-        elif inside and words == ["END", site]:
-            break
-    sys.exit(f"kit_cell: site {site} has no size in {lef}")
+    size = site_size(lines, site)
+    if size is None:
+        kit_lef = os.path.join(kit_folder(), "lef", "sg13g2_stdcell.lef")
+        if not os.path.isfile(kit_lef):
+            sys.exit(f"kit_cell: no file {kit_lef}")
+        size = site_size(read_words(kit_lef), site)
+    if size is None:
+        sys.exit(f"kit_cell: site {site} has no size in {lef} or the kit's LEF")
+    return size
 
 
 def region(layout, cell, layer):
@@ -82,13 +100,16 @@ def full_width_band(shapes, left, right, y):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: kit_cell.py CELL")
+    if len(sys.argv) not in (2, 4):
+        sys.exit("usage: kit_cell.py CELL [GDS LEF]")
     name = sys.argv[1]
 
-    folder = kit_folder()
-    gds = os.path.join(folder, "gds", "sg13g2_stdcell.gds")
-    lef = os.path.join(folder, "lef", "sg13g2_stdcell.lef")
+    if len(sys.argv) == 4:
+        gds, lef = sys.argv[2:]
+    else:
+        folder = kit_folder()
+        gds = os.path.join(folder, "gds", "sg13g2_stdcell.gds")
+        lef = os.path.join(folder, "lef", "sg13g2_stdcell.lef")
     for path in (gds, lef):
         if not os.path.isfile(path):
             sys.exit(f"kit_cell: no file {path}")
@@ -132,6 +153,8 @@ def main():
         sys.exit(f"kit_cell: {name} has no NWell")
     figures["nwell_bottom"] = nwell.bottom * unit
     figures["nwell_top"] = nwell.top * unit
+    figures["nwell_left_overhang"] = (boundary.left - nwell.left) * unit
+    figures["nwell_right_overhang"] = (nwell.right - boundary.right) * unit
 
     # pSD over the substrate tap is left out; the rest is the PMOS implant
     implant = db.Box()
@@ -143,6 +166,8 @@ def main():
         sys.exit(f"kit_cell: {name} has no pSD over its PMOS")
     figures["psd_bottom"] = implant.bottom * unit
     figures["psd_top"] = implant.top * unit
+    figures["psd_left_overhang"] = (boundary.left - implant.left) * unit
+    figures["psd_right_overhang"] = (implant.right - boundary.right) * unit
 
     for key, value in figures.items():
         print(f"{key} = {value:.3f}")
