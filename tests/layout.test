@@ -3,8 +3,6 @@ namespace import ::tcltest::*
 
 namespace eval layout_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable cells {sw_cstage sw_tapcap}
-    variable ring_stages {sw_cstage}
 
     # figures a slice must share with sg13g2_inv_1, to 0.001 um
     variable shared {
@@ -14,6 +12,33 @@ namespace eval layout_test {
         nwell_bottom nwell_top nwell_left_overhang nwell_right_overhang
         psd_bottom psd_top psd_left_overhang psd_right_overhang
     }
+}
+
+# the library's cells, as signoff/swdraft.toml lists them
+proc layout_test::cells {} {
+    variable root
+    set channel [open [file join $root signoff swdraft.toml]]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n\[library\][^\[]*?\ncells = \[([^\]]*)\]} $text -> list]} {
+        error "signoff/swdraft.toml lists no library cells"
+    }
+    return [regexp -all -inline {sw_\w+} $list]
+}
+
+# ring stages are the cells with both handshake inputs
+proc layout_test::ring_stages {} {
+    variable root
+    set stages {}
+    foreach cell [cells] {
+        set channel [open [file join $root lef $cell.lef]]
+        set text [read $channel]
+        close $channel
+        if {[regexp {PIN F\n} $text] && [regexp {PIN R\n} $text]} {
+            lappend stages $cell
+        }
+    }
+    return $stages
 }
 
 proc layout_test::figures {cell args} {
@@ -60,7 +85,7 @@ proc layout_test::differences {ours kit} {
 test layout-1.1 {every slice shares rails, taps, NWell and pSD with sg13g2_inv_1} -body {
     set kit [layout_test::figures sg13g2_inv_1]
     set found {}
-    foreach cell $layout_test::cells {
+    foreach cell [layout_test::cells] {
         foreach difference [layout_test::differences [layout_test::built $cell] $kit] {
             lappend found "$cell: $difference"
         }
@@ -71,7 +96,7 @@ test layout-1.1 {every slice shares rails, taps, NWell and pSD with sg13g2_inv_1
 test layout-1.2 {ring stages are the template's ring-stage width} -body {
     source [file join $layout_test::root template swdraft.tcl]
     set found {}
-    foreach cell $layout_test::ring_stages {
+    foreach cell [layout_test::ring_stages] {
         set figures [layout_test::built $cell]
         set width [expr {[dict get $figures boundary_right] - [dict get $figures boundary_left]}]
         if {abs($width - $template::ring_stage_width) > 0.001} {
@@ -82,6 +107,10 @@ test layout-1.2 {ring stages are the template's ring-stage width} -body {
 } -result {}
 
 # the comparison itself
+
+test layout-1.3 {the library lists both slices, and sw_cstage is a ring stage} -body {
+    list [layout_test::cells] [layout_test::ring_stages]
+} -result {{sw_cstage sw_tapcap} sw_cstage}
 
 test layout-2.1 {a pSD edge 0.002 um off is found} -body {
     set kit [layout_test::figures sg13g2_inv_1]
