@@ -37,7 +37,7 @@ proc hold::simulate {dir deck {program ngspice}} {
     return $output
 }
 
-# held Y of each state
+# held Y and supply current of each state
 proc hold::parse {output vdd} {
     variable states
     variable failures
@@ -48,36 +48,52 @@ proc hold::parse {output vdd} {
     }
     set low [expr {-0.1 * $supply}]
     set high [expr {1.1 * $supply}]
+    set labels {y Y current "supply current"}
 
     set values [dict create]
     foreach line [split $output \n] {
         if {[regexp $failures $line]} {
             error "ngspice reported: [string trim $line]"
         }
-        if {![regexp {^\s*v\(y_(\w+)\)\s*=(.*)$} $line -> state text]} {
+        if {[regexp {^\s*v\(y_(\w+)\)\s*=(.*)$} $line -> state text]} {
+            set key y
+        } elseif {[regexp {^\s*i\(vdd_(\w+)\)\s*=(.*)$} $line -> state text]} {
+            set key current
+        } else {
             continue
         }
+        set label [dict get $labels $key]
         set text [string trim $text]
         if {![dict exists $states $state]} {
             error "unexpected state $state"
         }
-        if {[dict exists $values $state]} {
-            error "state $state printed twice"
+        if {[dict exists $values $state $key]} {
+            error "state $state: $label printed twice"
         }
         if {![regexp $number $text]} {
-            error "state $state: Y is '$text', not a number"
+            error "state $state: $label is '$text', not a number"
         }
         # Scan rather than expr, which reads a leading zero as octal.
-        scan $text %g y
-        if {$y < $low || $y > $high} {
+        scan $text %g value
+        if {$key eq "y" && ($value < $low || $value > $high)} {
             error "state $state: Y at $text V is outside $low to $high V"
         }
-        dict set values $state $y
+        # The branch current flows into the source, so a supply that feeds
+        # the cell prints a negative current.
+        if {$key eq "current"} {
+            if {$value >= 0} {
+                error "state $state: supply current $text A does not flow out of the supply"
+            }
+            set value [expr {-$value}]
+        }
+        dict set values $state $key $value
     }
 
     foreach state [dict keys $states] {
-        if {![dict exists $values $state]} {
-            error "state $state: no Y printed"
+        foreach {key label} $labels {
+            if {![dict exists $values $state $key]} {
+                error "state $state: no $label printed"
+            }
         }
     }
     return $values
@@ -88,11 +104,29 @@ proc hold::errors {values vdd} {
     variable states
     scan $vdd %g supply
     set result [dict create]
-    dict for {state y} $values {
+    dict for {state value} $values {
         set rail [expr {[lindex [dict get $states $state] 2] * $supply}]
-        dict set result $state [expr {abs($y - $rail) * 100.0 / $supply}]
+        dict set result $state [expr {abs([dict get $value y] - $rail) * 100.0 / $supply}]
     }
     return $result
+}
+
+# supply power of each state, nW
+proc hold::leakage {values vdd} {
+    scan $vdd %g supply
+    set result [dict create]
+    dict for {state value} $values {
+        dict set result $state [expr {[dict get $value current] * $supply * 1e9}]
+    }
+    return $result
+}
+
+proc hold::mean {figures} {
+    set total 0.0
+    dict for {state value} $figures {
+        set total [expr {$total + $value}]
+    }
+    return [expr {$total / [dict size $figures]}]
 }
 
 proc hold::worst {errors} {

@@ -47,19 +47,19 @@ Tracks
      - Use
    * - Metal2
      - forward
-     - 1.68
+     - 1.26
      - F from the left edge, Y to the right edge
    * - Metal2
      - reverse
-     - 2.10
+     - 2.52
      - Y from the left edge, R to the right edge
    * - Metal2
      - KS
-     - 2.52
+     - 2.94
      - set-gate K node, right edge of NOR stages
    * - Metal2
      - KZ
-     - 2.94
+     - 3.36
      - reset-gate K node, right edge of NOR stages
    * - Metal3
      - VB
@@ -73,6 +73,14 @@ Tracks
      - LD high, LD low
      - 2.52, 3.36
      - the macro's two load lines
+
+The forward and reverse tracks run the length of a ring row side by side, and
+carry the outputs of neighbouring stages, so they sit three grid steps apart.
+In the first layout of sw_cstage they were one step apart: the extracted
+netlist held 2.0 fF between R and Y, a sharp R edge kicked the held Y down by
+13 % of VDD at ss, and the F to Y delay at tt was about 137 ps. Three steps
+apart the coupling is 0.37 fF and the delay about 96 ps (both from the delay
+bench and signoff extract on that layout).
 
 Track wires are 0.21 um wide, so that a via cut is enclosed on both sides,
 and lie on the router's 0.42 um grid. In a ring row the forward track of one

@@ -11,7 +11,7 @@ namespace eval template {
         nwell_bottom nwell_top psd_bottom psd_top
         ptap_top ntap_bottom ndiff_bottom ndiff_top pgate_bottom pgate_top
         rstage_transistors kit_um_per_transistor kpin_room ring_stage_width
-        track_forward track_reverse track_ks track_kz
+        track_forward track_reverse track_ks track_kz handshake_separation
         track_vb track_rst track_ldhigh track_ldlow track_width
         metal2_width metal2_space metal3_width metal3_space track_pitch
         nwell_to_ndiff nwell_over_pdiff gate_to_tap psd_bloat
@@ -171,6 +171,10 @@ proc template::problems {} {
     # tracks
     set problems [track_rules Metal2 {forward reverse ks kz} $metal2_width $metal2_space $problems]
     set problems [track_rules Metal3 {vb rst ldhigh ldlow} $metal3_width $metal3_space $problems]
+    set apart [expr {abs($track_reverse - $track_forward)}]
+    if {[less $apart $handshake_separation]} {
+        lappend problems "The forward and reverse tracks are [um $apart] apart, less than [um $handshake_separation]."
+    }
 
     # device bands
     if {[differ $psd_bottom [expr {$pgate_bottom - $psd_bloat}]]

@@ -44,11 +44,15 @@ namespace eval template {
     variable ring_stage_sites 28
     variable ring_stage_width [expr {$ring_stage_sites * $site_width}]
 
-    # Metal2 handshake tracks, centre y
-    variable track_forward  1.68
-    variable track_reverse  2.10
-    variable track_ks       2.52
-    variable track_kz       2.94
+    # Metal2 handshake tracks, centre y. Forward and reverse run the whole row
+    # and carry the outputs of neighbouring stages, so they sit three pitches
+    # apart: at one pitch they coupled 2 fF a stage, and a sharp R edge kicked a
+    # held Y by 13 % of VDD at ss.
+    variable handshake_separation 1.26
+    variable track_forward  1.26
+    variable track_reverse  2.52
+    variable track_ks       2.94
+    variable track_kz       3.36
 
     # Metal3 macro tracks, centre y
     variable track_vb       0.84

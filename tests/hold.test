@@ -38,6 +38,18 @@ test hold-high-inside {Y just below 1.1 vdd} {
     hold_judge high_inside 1.2
 } {f0r0_y1 9.992}
 
+# leakage figures
+test hold-leakage-good {ss output, leakiest state and the mean of four} -body {
+    set leakage [hold::leakage [hold::parse [hold_sample good] 1.08] 1.08]
+    set leakiest [hold::worst $leakage]
+    list $leakiest [format %.5g [dict get $leakage $leakiest]] [format %.5g [hold::mean $leakage]]
+} -result {f1r1_y0 0.81087 0.52544}
+
+test hold-leakage-state {tt output, one state's current times VDD} -body {
+    set leakage [hold::leakage [hold::parse [hold_sample worst_last] 1.2] 1.2]
+    format %.5g [dict get $leakage f0r0_y1]
+} -result 0.067261
+
 # outputs that void the run
 test hold-low-outside {Y just below -0.1 vdd} -body {
     hold::parse [hold_sample low_outside] 1.2
@@ -69,7 +81,27 @@ test hold-missing-state {one state not printed} -body {
 
 test hold-repeated-state {one state printed twice} -body {
     hold::parse [hold_sample repeated_state] 1.2
-} -returnCodes error -result {state f1r1_y1 printed twice}
+} -returnCodes error -result {state f1r1_y1: Y printed twice}
+
+test hold-current-missing {one supply current not printed} -body {
+    hold::parse [hold_sample current_missing] 1.2
+} -returnCodes error -result {state f0r0_y0: no supply current printed}
+
+test hold-current-nan {nan supply current} -body {
+    hold::parse [hold_sample current_nan] 1.2
+} -returnCodes error -result {state f1r1_y1: supply current is 'nan', not a number}
+
+test hold-current-garbled {garbled supply current} -body {
+    hold::parse [hold_sample current_garbled] 1.2
+} -returnCodes error -result {state f0r0_y1: supply current is '-5.605O83449e-11', not a number}
+
+test hold-current-repeated {one supply current printed twice} -body {
+    hold::parse [hold_sample current_repeated] 1.2
+} -returnCodes error -result {state f1r1_y0: supply current printed twice}
+
+test hold-current-sign {supply current flowing into the supply} -body {
+    hold::parse [hold_sample current_sign] 1.2
+} -returnCodes error -result {state f0r0_y0: supply current 7.444651727e-11 A does not flow out of the supply}
 
 # failed runs
 test hold-no-simulator {simulator not on PATH} -body {

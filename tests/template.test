@@ -61,8 +61,8 @@ test template-3.2 {a ring-stage width 0.01 um off the site grid} -body {
 # tracks
 
 test template-4.1 {a Metal2 track 0.01 um off the routing grid} -body {
-    template_test::problems {set template::track_forward 1.67}
-} -match one_problem -result {Metal2 track forward (1.67 um) is off the 0.42 um routing grid.}
+    template_test::problems {set template::track_forward 1.25}
+} -match one_problem -result {Metal2 track forward (1.25 um) is off the 0.42 um routing grid.}
 
 test template-4.2 {a Metal3 track 0.01 um off the routing grid} -body {
     template_test::problems {set template::track_vb 0.85}
@@ -70,7 +70,7 @@ test template-4.2 {a Metal3 track 0.01 um off the routing grid} -body {
 
 test template-4.3 {Metal2 space 0.01 um more than the track pitch allows} -body {
     template_test::problems {set template::metal2_space 0.22}
-} -match one_problem -result {Metal2 track pairs forward/reverse (0.42 um), * are nearer than 0.43 um, *}
+} -match one_problem -result {Metal2 track pairs reverse/ks (0.42 um) and ks/kz (0.42 um) are nearer than 0.43 um, *}
 
 # The Metal3 tracks sit two grid steps apart, so only a space past 0.63 um
 # brings them too near.
@@ -79,15 +79,18 @@ test template-4.4 {Metal3 space 0.01 um more than the track pitch allows} -body 
 } -match one_problem -result {Metal3 track pairs vb/rst (0.84 um), * are nearer than 0.85 um, *}
 
 test template-4.5 {a Metal2 track moved 0.01 um toward its neighbour} -body {
-    template_test::problems {set template::track_ks 2.51}
+    template_test::problems {set template::track_ks 2.93}
 } -result [list \
-    {Metal2 track ks (2.51 um) is off the 0.42 um routing grid.} \
+    {Metal2 track ks (2.93 um) is off the 0.42 um routing grid.} \
     {Metal2 track pair reverse/ks (0.41 um) is nearer than 0.42 um, the track width plus the Metal2 space.} \
 ]
 
-test template-4.6 {rails 0.01 um wider than the top Metal3 track allows} -body {
+test template-4.6 {rails 0.01 um wider than the top tracks allow} -body {
     template_test::problems {set template::rail_width 0.64}
-} -match one_problem -result {Metal3 track ldlow (0.315 um) comes nearer the cell edge than 0.32 um, half the rail width.}
+} -result [list \
+    {Metal2 track kz (0.315 um) comes nearer the cell edge than 0.32 um, half the rail width.} \
+    {Metal3 track ldlow (0.315 um) comes nearer the cell edge than 0.32 um, half the rail width.} \
+]
 
 test template-4.7 {a Metal2 minimum width 0.01 um above the track width} -body {
     template_test::problems {set template::metal2_width 0.22}
@@ -96,6 +99,10 @@ test template-4.7 {a Metal2 minimum width 0.01 um above the track width} -body {
 test template-4.8 {a Metal3 minimum width 0.01 um above the track width} -body {
     template_test::problems {set template::metal3_width 0.22}
 } -match one_problem -result {The 0.21 um track width is below the Metal3 minimum width of 0.22 um.}
+
+test template-4.9 {forward and reverse tracks one grid step nearer than the separation} -body {
+    template_test::problems {set template::track_reverse 2.10}
+} -match one_problem -result {The forward and reverse tracks are 0.84 um apart, less than 1.26 um.}
 
 # device bands
 

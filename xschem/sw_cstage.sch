@@ -120,7 +120,7 @@ lvs_format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=Mn2
 l=0.13u
-w=0.45u
+w=0.475u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -129,7 +129,7 @@ lvs_format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 150 0 0 {name=Mn1
 l=0.13u
-w=0.45u
+w=0.475u
 ng=1
 m=1
 model=sg13_lv_nmos

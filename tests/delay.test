@@ -1,0 +1,250 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval delay_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable folder [file join $root build delay_test]
+    variable script [file join $root tools waveform_xcheck.py]
+
+    # agreement between the deck and the numpy reading
+    variable delay_ps 0.5
+    variable energy_share 0.02
+
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable printed {fall_ps rise_ps imbalance_pct gate_ps stage_gates energy_fall_fj energy_rise_fj gate_energy_fj}
+}
+source [file join $delay_test::root bench channel_length.tcl]
+
+proc delay_test::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    set found [auto_execok python3]
+    if {$found eq ""} {
+        error "no PYTHON_EXE and no python3 on PATH for the numpy reading"
+    }
+    return $found
+}
+
+# "name = number" lines; names outside the list are ignored
+proc delay_test::figures {text names source} {
+    variable number
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) = (.*)$} [string trim $line] -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            error "$source printed $name twice"
+        }
+        if {![regexp $number $value]} {
+            error "$source printed $name as '$value'"
+        }
+        dict set values $name [scan $value %g]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$source printed no $name"
+        }
+    }
+    return $values
+}
+
+# numpy reading of one raw file
+proc delay_test::xcheck {raw lead tail} {
+    variable script
+    set status [catch {exec [python] $script $raw --lead $lead --tail $tail 2>@1} output options]
+    if {$status} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "waveform_xcheck exited with status [lindex $code 2]: $output"
+        }
+        error "cannot run waveform_xcheck: $output"
+    }
+    set names {fall_ps rise_ps gate_fall_ps gate_rise_ps imbalance_pct gate_ps stage_gates
+        energy_fall_fj energy_rise_fj gate_energy_fj}
+    return [figures $output $names waveform_xcheck]
+}
+
+proc delay_test::rounded {values} {
+    dict map {name value} $values {format %.6g $value}
+}
+
+# energy window, as the deck sets it
+proc delay_test::window {} {
+    variable root
+    set channel [open [file join $root bench delay.sp]]
+    set text [read $channel]
+    close $channel
+    foreach name {lead tail} {
+        if {![regexp -line "^let $name = (\\S+)$" $text -> value($name)]} {
+            error "bench/delay.sp sets no $name"
+        }
+    }
+    list $value(lead) $value(tail)
+}
+
+# bench/delay.sp at tt on the extracted cells, as signoff runs it
+proc delay_test::simulate {} {
+    variable root
+    variable folder
+    variable printed
+
+    set here [pwd]
+    cd $root
+    try {
+        exec signoff extract signoff/swdraft.toml sw_cstage sg13g2_inv_1 2>@1
+    } finally {
+        cd $here
+    }
+
+    file delete -force $folder
+    file mkdir $folder
+    channel_length::spiceinit $folder
+
+    set corner [dict get $channel_length::corners tt]
+    set models [file join [channel_length::kit] libs.tech ngspice models cornerMOSlv.lib]
+    set channel [open [file join $root bench delay.sp]]
+    set bench [read $channel]
+    close $channel
+    set channel [open [file join $folder delay.cir] w]
+    puts $channel "* delay at tt"
+    puts $channel ".lib $models [dict get $corner section]"
+    puts $channel ".temp [dict get $corner temperature]"
+    puts $channel ".param vdd=[dict get $corner supply]"
+    foreach cell {sw_cstage sg13g2_inv_1} {
+        puts $channel ".include [file join $root build extracted $cell.spice]"
+    }
+    puts -nonewline $channel $bench
+    close $channel
+
+    set saved_init [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : ""}]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    cd $folder
+    try {
+        set failed [catch {exec ngspice -b delay.cir 2>@1} output]
+    } finally {
+        cd $here
+        if {$saved_init eq ""} {
+            unset ::env(SPICE_USERINIT_DIR)
+        } else {
+            set ::env(SPICE_USERINIT_DIR) $saved_init
+        }
+    }
+    set channel [open [file join $folder delay.log] w]
+    puts $channel $output
+    close $channel
+    if {$failed} {
+        error "ngspice failed on delay.cir, see [file join $folder delay.log]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {\merror\M|\maborted\M|failed} $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+    }
+
+    set deck [figures $output $printed ngspice]
+    set numpy [xcheck [file join $folder delay.raw] {*}[window]]
+    list $deck $numpy
+}
+
+# One run serves every comparison; a failed run fails each of them.
+proc delay_test::run {} {
+    variable result
+    if {![info exists result]} {
+        set result [list [catch simulate value] $value]
+    }
+    lassign $result failed value
+    if {$failed} {
+        error $value
+    }
+    return $value
+}
+
+# Derived figures get the bounds that the delay tolerance gives them.
+proc delay_test::compare {name} {
+    variable delay_ps
+    variable energy_share
+    lassign [run] deck numpy
+
+    set ours [dict get $deck $name]
+    set theirs [dict get $numpy $name]
+    set sum [expr {[dict get $numpy fall_ps] + [dict get $numpy rise_ps]}]
+    set gate_sum [expr {2 * [dict get $numpy gate_ps]}]
+    switch -glob -- $name {
+        *energy* {set bound [expr {$energy_share * abs($theirs)}]}
+        imbalance_pct {set bound [expr {400 * $delay_ps / $sum}]}
+        stage_gates {set bound [expr {$theirs * (2 * $delay_ps / $sum + 2 * $delay_ps / $gate_sum)}]}
+        default {set bound $delay_ps}
+    }
+    if {abs($ours - $theirs) > $bound} {
+        return "deck [format %.6g $ours] against numpy [format %.6g $theirs], more than [format %.3g $bound] apart"
+    }
+    return within
+}
+
+# numpy reading on small raw files
+
+test delay-1.1 {waveform_xcheck reads a good file} -body {
+    delay_test::rounded [delay_test::xcheck [file join $delay_test::root tests cases waveform_good.raw] 2e-10 5e-10]
+} -result {fall_ps 140 rise_ps 150 gate_fall_ps 40 gate_rise_ps 50 imbalance_pct 6.89655 gate_ps 45 stage_gates 3.22222 energy_fall_fj 3.0084 energy_rise_fj 14.4084 gate_energy_fj 5.64}
+
+test delay-1.2 {rise before fall in the data gives the same figures} -body {
+    delay_test::rounded [delay_test::xcheck [file join $delay_test::root tests cases waveform_swapped.raw] 2e-10 5e-10]
+} -result {fall_ps 140 rise_ps 150 gate_fall_ps 40 gate_rise_ps 50 imbalance_pct 6.89655 gate_ps 45 stage_gates 3.22222 energy_fall_fj 3.0084 energy_rise_fj 14.4084 gate_energy_fj 5.64}
+
+test delay-1.3 {a missing vector fails} -body {
+    delay_test::xcheck [file join $delay_test::root tests cases waveform_missing_vector.raw] 2e-10 5e-10
+} -returnCodes error -match glob -result {waveform_xcheck exited with status 1: *no vector i(vgate)}
+
+test delay-1.4 {a garbled number fails} -body {
+    delay_test::xcheck [file join $delay_test::root tests cases waveform_garbled.raw] 2e-10 5e-10
+} -returnCodes error -match glob -result {waveform_xcheck exited with status 1: *point 9, v(y): '0.0000000.00000e+00' is not a number}
+
+test delay-1.5 {a missing edge fails} -body {
+    delay_test::xcheck [file join $delay_test::root tests cases waveform_missing_edge.raw] 2e-10 5e-10
+} -returnCodes error -match glob -result {waveform_xcheck exited with status 1: *no falling crossing of v(y) *}
+
+test delay-1.6 {a missing file fails} -body {
+    delay_test::xcheck [file join $delay_test::root tests cases waveform_absent.raw] 2e-10 5e-10
+} -returnCodes error -match glob -result {waveform_xcheck exited with status 1: *cannot read *}
+
+# deck against numpy, at tt on the extracted cells
+
+test delay-2.1 {fall delay} -body {
+    delay_test::compare fall_ps
+} -result within
+
+test delay-2.2 {rise delay} -body {
+    delay_test::compare rise_ps
+} -result within
+
+test delay-2.3 {rise against fall imbalance} -body {
+    delay_test::compare imbalance_pct
+} -result within
+
+test delay-2.4 {nominal gate delay} -body {
+    delay_test::compare gate_ps
+} -result within
+
+test delay-2.5 {stage delay in gate delays} -body {
+    delay_test::compare stage_gates
+} -result within
+
+test delay-2.6 {stage energy around the Y fall} -body {
+    delay_test::compare energy_fall_fj
+} -result within
+
+test delay-2.7 {stage energy around the Y rise} -body {
+    delay_test::compare energy_rise_fj
+} -result within
+
+test delay-2.8 {kit inverter energy, mean of both edges} -body {
+    delay_test::compare gate_energy_fj
+} -result within
+
+cleanupTests
