@@ -1,0 +1,60 @@
+sw_tapcap
+=========
+
+Tap and end cap. The slice ties the n-well to VDD and the substrate to VSS
+under its rails and holds nothing else. Every swdraft slice carries the same
+ties under its own rails, as the kit's cells do, so a row needs no tap cells;
+sw_tapcap closes the wells at the ends of a row and is the end cap of a placed
+block. Its Metal2 and Metal3 tracks are empty, so the ring tracks end at it.
+
+Function
+--------
+
+None: the cell has no devices and no signal pins.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Place
+   * - VDD
+     - power
+     - Metal1
+     - top rail, 0.44 um wide, centred on the top edge
+   * - VSS
+     - ground
+     - Metal1
+     - bottom rail, 0.44 um wide, centred on the bottom edge
+
+Size
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Height
+     - Sites
+     - Area
+   * - 0.96 um
+     - 3.78 um
+     - 2 of CoreSite
+     - 3.63 um2
+
+The area is signoff's lvs figure sw_tapcap.area_um2 from ``signoff run
+signoff/swdraft.toml`` (CI log of the commit that adds this page). The kit has
+no tap or end-cap cell, since its cells tie their own wells; the nearest kit
+cell by size is sg13g2_fill_2, also 0.96 um wide.
+
+Layout
+------
+
+magic/sw_tapcap.tcl draws the cell from the template: one substrate contact
+and one well contact a site, both under the rails, and NWell and pSD that
+reach past the side edges exactly as in sg13g2_inv_1 (tests/layout.test
+compares them). The LEF class is CORE WELLTAP.
