@@ -71,6 +71,16 @@ proc template::series {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
+# one sentence for the items found, singular or plural
+proc template::found {problems items one many} {
+    if {[llength $items] == 1} {
+        lappend problems [format $one [series $items]]
+    } elseif {[llength $items] > 1} {
+        lappend problems [format $many [series $items]]
+    }
+    return $problems
+}
+
 proc template::track_rules {layer names width space problems} {
     variable track_pitch
     variable track_width
@@ -104,11 +114,9 @@ proc template::track_rules {layer names width space problems} {
             lappend near "$name ([um $gap])"
         }
     }
-    if {[llength $near] == 1} {
-        lappend problems "$layer track [series $near] comes nearer the cell edge than [um $clearance], half the rail width."
-    } elseif {[llength $near] > 1} {
-        lappend problems "$layer tracks [series $near] come nearer the cell edge than [um $clearance], half the rail width."
-    }
+    set problems [found $problems $near \
+        "$layer track %s comes nearer the cell edge than [um $clearance], half the rail width." \
+        "$layer tracks %s come nearer the cell edge than [um $clearance], half the rail width."]
 
     set pitch [expr {$track_width + $space}]
     set close {}
@@ -120,11 +128,9 @@ proc template::track_rules {layer names width space problems} {
             }
         }
     }
-    if {[llength $close] == 1} {
-        lappend problems "$layer track pair [series $close] is nearer than [um $pitch], the track width plus the $layer space."
-    } elseif {[llength $close] > 1} {
-        lappend problems "$layer track pairs [series $close] are nearer than [um $pitch], the track width plus the $layer space."
-    }
+    set problems [found $problems $close \
+        "$layer track pair %s is nearer than [um $pitch], the track width plus the $layer space." \
+        "$layer track pairs %s are nearer than [um $pitch], the track width plus the $layer space."]
 
     if {[less $track_width $width]} {
         lappend problems "The [um $track_width] track width is below the $layer minimum width of [um $width]."

@@ -99,6 +99,14 @@ def full_width_band(shapes, left, right, y):
     return band
 
 
+def extents(figures, key, box, boundary, unit):
+    """y extent of a layer and how far it reaches past each side edge."""
+    figures[f"{key}_bottom"] = box.bottom * unit
+    figures[f"{key}_top"] = box.top * unit
+    figures[f"{key}_left_overhang"] = (boundary.left - box.left) * unit
+    figures[f"{key}_right_overhang"] = (box.right - boundary.right) * unit
+
+
 def main():
     if len(sys.argv) not in (2, 4):
         sys.exit("usage: kit_cell.py CELL [GDS LEF]")
@@ -151,10 +159,7 @@ def main():
     nwell = region(layout, cell, NWELL).bbox()
     if nwell.empty():
         sys.exit(f"kit_cell: {name} has no NWell")
-    figures["nwell_bottom"] = nwell.bottom * unit
-    figures["nwell_top"] = nwell.top * unit
-    figures["nwell_left_overhang"] = (boundary.left - nwell.left) * unit
-    figures["nwell_right_overhang"] = (nwell.right - boundary.right) * unit
+    extents(figures, "nwell", nwell, boundary, unit)
 
     # pSD over the substrate tap is left out; the rest is the PMOS implant
     implant = db.Box()
@@ -164,10 +169,7 @@ def main():
             implant += box
     if implant.empty():
         sys.exit(f"kit_cell: {name} has no pSD over its PMOS")
-    figures["psd_bottom"] = implant.bottom * unit
-    figures["psd_top"] = implant.top * unit
-    figures["psd_left_overhang"] = (boundary.left - implant.left) * unit
-    figures["psd_right_overhang"] = (implant.right - boundary.right) * unit
+    extents(figures, "psd", implant, boundary, unit)
 
     for key, value in figures.items():
         print(f"{key} = {value:.3f}")
