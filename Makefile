@@ -63,8 +63,8 @@ check: all
 	    echo "=== signoff run: $$(( $$(date +%s) - start )) s wall"; exit $$status
 
 ring17: all
-	signoff run $(CONFIG) || true
-	@$(MAKE) --no-print-directory pending
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	    $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"

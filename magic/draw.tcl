@@ -84,7 +84,7 @@ proc draw::start {name w vdd_index vss_index} {
     variable cell $name
     variable width $w
     namespace upvar ::template \
-        row_height h rail_width rail site_width site \
+        row_height h rail_width rail \
         nwell_bottom nwb nwell_top nwt nwell_overhang nwo \
         psd_bottom psb psd_top pst psd_overhang pso \
         ptap_bottom ptb ptap_top ptt ntap_bottom ntb ntap_top ntt
@@ -100,7 +100,8 @@ proc draw::start {name w vdd_index vss_index} {
     # taps under the rails, one cut a site as in the kit
     rect psd 0 $ptb $w $ptt
     rect nsd 0 $ntb $w $ntt
-    for {set x [expr {$site / 3.0}]} {$x + 0.16 < $w} {set x [expr {$x + $site}]} {
+    set pitch $::template::tap_contact_pitch
+    for {set x $::template::tap_contact_offset} {$x + 0.16 < $w} {set x [expr {$x + $pitch}]} {
         rect psc $x -0.08 [expr {$x + 0.16}] 0.08
         rect nsc $x [expr {$h - 0.08}] [expr {$x + 0.16}] [expr {$h + 0.08}]
     }

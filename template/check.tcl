@@ -15,6 +15,7 @@ namespace eval template {
         track_vb track_rst track_ldhigh track_ldlow track_width
         metal2_width metal2_space metal3_width metal3_space track_pitch
         nwell_to_ndiff nwell_over_pdiff gate_to_tap psd_bloat
+        tap_contact_offset tap_contact_pitch
     }
 }
 
@@ -172,6 +173,14 @@ proc template::problems {} {
     set least [expr {$rstage_transistors * $kit_um_per_transistor + $kpin_room}]
     if {[less $ring_stage_width $least]} {
         lappend problems "The ring-stage width [um $ring_stage_width] is below [um $least], room for $rstage_transistors transistors at [um $kit_um_per_transistor] each and [um $kpin_room] for the K pins."
+    }
+
+    # tap contacts, one a site
+    if {[differ $tap_contact_pitch $site_width]} {
+        lappend problems "Tap contacts are [um $tap_contact_pitch] apart, not one a [um $site_width] site."
+    }
+    if {[less $tap_contact_offset 0] || [less $site_width [expr {$tap_contact_offset + 0.16}]]} {
+        lappend problems "The first tap contact at [um $tap_contact_offset] does not lie within the first site."
     }
 
     # tracks

@@ -26,6 +26,12 @@ namespace eval template {
     variable ntap_bottom    3.63
     variable ntap_top       3.93
 
+    # Tap policy: every slice ties the well to VDD and the substrate to VSS
+    # under its rails, one contact a site as in the kit, so rows need no tap
+    # cells; sw_tapcap only closes the wells at row ends.
+    variable tap_contact_offset 0.16
+    variable tap_contact_pitch  0.48
+
     # device bands: no gate may leave them, so that the implant band above
     # stays exactly the kit's
     variable ndiff_bottom   0.45

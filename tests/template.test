@@ -126,6 +126,16 @@ test template-5.5 {p-gate band 0.01 um too near the NWell tap} -body {
     template_test::problems {set template::ntap_bottom 3.59}
 } -match one_problem -result {The p-gate band ends 0.29 um below the NWell tap, less than 0.3 um.}
 
+# tap contacts
+
+test template-5.6 {tap contacts 0.01 um further apart than a site} -body {
+    template_test::problems {set template::tap_contact_pitch 0.49}
+} -match one_problem -result {Tap contacts are 0.49 um apart, not one a 0.48 um site.}
+
+test template-5.7 {a first tap contact 0.01 um past the end of the first site} -body {
+    template_test::problems {set template::tap_contact_offset 0.33}
+} -match one_problem -result {The first tap contact at 0.33 um does not lie within the first site.}
+
 # kit figures from the kit's own GDS and LEF
 
 proc template_test::kit_cell {cell} {
