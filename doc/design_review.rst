@@ -135,8 +135,22 @@ again on the extracted netlists once its part exists.
        counterpart, used unchanged.
      - leak bench (not built; the rule stands in signoff/pending)
 
+   * - 14
+     - With the forward and reverse tracks one grid step apart, the first
+       layout of sw_cstage held 2.0 fF between R and Y in its extracted
+       netlist; a sharp R edge kicked the held Y down by 13 % of VDD at ss,
+       and the F to Y delay was about 137 ps at tt. In a ring, R is the next
+       stage's output, so every firing disturbs the stage before it, and the
+       delay starts to depend on the interval, which is what the study
+       measures.
+     - high
+     - The template puts the forward and reverse tracks three grid steps
+       apart: 0.37 fF and about 96 ps on the same bench.
+     - template rule and test template-4.9; delay bench rows delay_cstage_*
+
 Rows 11 to 13 come from the second reading and were found by reasoning; none
-was simulated here, because the parts they concern are not built yet.
+was simulated here, because the parts they concern are not built yet. Row 14
+was found on the delay bench while drawing sw_cstage.
 
 Checked and found sound in the first review: the handshake table and token
 convention, the forward input arriving last, the Left and Right mechanism,
