@@ -187,30 +187,137 @@ proc delay_test::compare {name} {
     return within
 }
 
+# Raw-file cases: piecewise-linear points of time, v(f), v(y), v(g), v(h), the
+# two supplies and their currents, written out as ngspice ASCII raw files.
+namespace eval delay_test {
+    variable names {time v(f) v(y) v(g) v(h) v(stage_supply) v(gate_supply) i(vstage) i(vgate)}
+    variable kinds {time voltage voltage voltage voltage voltage voltage current current}
+
+    # F rises at 1 ns and falls at 5 ns
+    variable good {
+        {0       0   1.2 0   1.2 1.2 1.2 -1e-8      0}
+        {1e-9    0   1.2 0   1.2 1.2 1.2 -1e-8      0}
+        {1.02e-9 1.2 1.2 1.2 1.2 1.2 1.2 -1e-8      0}
+        {1.03e-9 1.2 1.2 1.2 1.2 1.2 1.2 -1e-8      0}
+        {1.05e-9 1.2 1.2 1.2 0.6 1.2 1.2 -1e-8      -2e-5}
+        {1.07e-9 1.2 1.2 1.2 0   1.2 1.2 -1e-8      0}
+        {1.1e-9  1.2 1.2 1.2 0   1.2 1.2 -1e-8      0}
+        {1.15e-9 1.2 0.6 1.2 0   1.2 1.2 -5.001e-5  0}
+        {1.2e-9  1.2 0   1.2 0   1.2 1.2 -1e-8      0}
+        {5e-9    1.2 0   1.2 0   1.2 1.2 -1e-8      0}
+        {5.02e-9 0   0   0   0   1.2 1.2 -1e-8      0}
+        {5.03e-9 0   0   0   0   1.2 1.2 -1e-8      0}
+        {5.06e-9 0   0   0   0.6 1.2 1.2 -1e-8      -3e-4}
+        {5.09e-9 0   0   0   1.2 1.2 1.2 -1e-8      0}
+        {5.1e-9  0   0   0   1.2 1.2 1.2 -1e-8      0}
+        {5.16e-9 0   0.6 0   1.2 1.2 1.2 -2.0001e-4 0}
+        {5.22e-9 0   1.2 0   1.2 1.2 1.2 -1e-8      0}
+        {7e-9    0   1.2 0   1.2 1.2 1.2 -1e-8      0}
+    }
+
+    # the same edges with F falling first, at 1 ns, and rising at 5 ns
+    variable swapped {
+        {0       1.2 0   1.2 0   1.2 1.2 -1e-8      0}
+        {1e-9    1.2 0   1.2 0   1.2 1.2 -1e-8      0}
+        {1.02e-9 0   0   0   0   1.2 1.2 -1e-8      0}
+        {1.03e-9 0   0   0   0   1.2 1.2 -1e-8      0}
+        {1.06e-9 0   0   0   0.6 1.2 1.2 -1e-8      -3e-4}
+        {1.09e-9 0   0   0   1.2 1.2 1.2 -1e-8      0}
+        {1.1e-9  0   0   0   1.2 1.2 1.2 -1e-8      0}
+        {1.16e-9 0   0.6 0   1.2 1.2 1.2 -2.0001e-4 0}
+        {1.22e-9 0   1.2 0   1.2 1.2 1.2 -1e-8      0}
+        {5e-9    0   1.2 0   1.2 1.2 1.2 -1e-8      0}
+        {5.02e-9 1.2 1.2 1.2 1.2 1.2 1.2 -1e-8      0}
+        {5.03e-9 1.2 1.2 1.2 1.2 1.2 1.2 -1e-8      0}
+        {5.05e-9 1.2 1.2 1.2 0.6 1.2 1.2 -1e-8      -2e-5}
+        {5.07e-9 1.2 1.2 1.2 0   1.2 1.2 -1e-8      0}
+        {5.1e-9  1.2 1.2 1.2 0   1.2 1.2 -1e-8      0}
+        {5.15e-9 1.2 0.6 1.2 0   1.2 1.2 -5.001e-5  0}
+        {5.2e-9  1.2 0   1.2 0   1.2 1.2 -1e-8      0}
+        {7e-9    1.2 0   1.2 0   1.2 1.2 -1e-8      0}
+    }
+}
+
+# a case as a raw file under build/, with one value changed or one variable
+# dropped where asked: {point variable text} and a variable name
+proc delay_test::raw_case {case points {change {}} {drop {}}} {
+    variable folder
+    variable names
+    variable kinds
+
+    set columns {}
+    foreach name $names {
+        if {$name ne $drop} {
+            lappend columns [lsearch -exact $names $name]
+        }
+    }
+    set lines [list "Title: * waveform_xcheck case $case" "Plotname: Transient Analysis" "Flags: real" \
+        "No. Variables: [llength $columns]" "No. Points: [llength $points]" "Variables:"]
+    foreach column $columns {
+        lappend lines "\t[lsearch -exact $columns $column]\t[lindex $names $column]\t[lindex $kinds $column]"
+    }
+    lappend lines "Values:"
+    set index 0
+    foreach point $points {
+        set first 1
+        foreach column $columns {
+            set text [format %.15e [lindex $point $column]]
+            if {[llength $change] && [lindex $change 0] == $index && [lindex $change 1] eq [lindex $names $column]} {
+                set text [lindex $change 2]
+            }
+            lappend lines [expr {$first ? " $index\t$text" : "\t$text"}]
+            set first 0
+        }
+        lappend lines ""
+        incr index
+    }
+
+    set cases [file join $folder cases]
+    file mkdir $cases
+    set path [file join $cases $case.raw]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# the good points with Y never falling
+proc delay_test::without_fall {} {
+    variable good
+    set points {}
+    foreach point $good {
+        if {[lindex $point 0] > 1.1e-9} {
+            lset point 2 1.2
+        }
+        lappend points $point
+    }
+    return $points
+}
+
 # numpy reading on small raw files
 
 test delay-1.1 {waveform_xcheck reads a good file} -body {
-    delay_test::rounded [delay_test::xcheck [file join $delay_test::root tests cases waveform_good.raw] 2e-10 5e-10]
+    delay_test::rounded [delay_test::xcheck [delay_test::raw_case good $delay_test::good] 2e-10 5e-10]
 } -result {fall_ps 140 rise_ps 150 gate_fall_ps 40 gate_rise_ps 50 imbalance_pct 6.89655 gate_ps 45 stage_gates 3.22222 energy_fall_fj 3.0084 energy_rise_fj 14.4084 gate_energy_fj 5.64}
 
 test delay-1.2 {rise before fall in the data gives the same figures} -body {
-    delay_test::rounded [delay_test::xcheck [file join $delay_test::root tests cases waveform_swapped.raw] 2e-10 5e-10]
+    delay_test::rounded [delay_test::xcheck [delay_test::raw_case swapped $delay_test::swapped] 2e-10 5e-10]
 } -result {fall_ps 140 rise_ps 150 gate_fall_ps 40 gate_rise_ps 50 imbalance_pct 6.89655 gate_ps 45 stage_gates 3.22222 energy_fall_fj 3.0084 energy_rise_fj 14.4084 gate_energy_fj 5.64}
 
 test delay-1.3 {a missing vector fails} -body {
-    delay_test::xcheck [file join $delay_test::root tests cases waveform_missing_vector.raw] 2e-10 5e-10
+    delay_test::xcheck [delay_test::raw_case missing_vector $delay_test::good {} i(vgate)] 2e-10 5e-10
 } -returnCodes error -match glob -result {waveform_xcheck exited with status 1: *no vector i(vgate)}
 
 test delay-1.4 {a garbled number fails} -body {
-    delay_test::xcheck [file join $delay_test::root tests cases waveform_garbled.raw] 2e-10 5e-10
+    delay_test::xcheck [delay_test::raw_case garbled $delay_test::good {9 v(y) 0.0000000.00000e+00}] 2e-10 5e-10
 } -returnCodes error -match glob -result {waveform_xcheck exited with status 1: *point 9, v(y): '0.0000000.00000e+00' is not a number}
 
 test delay-1.5 {a missing edge fails} -body {
-    delay_test::xcheck [file join $delay_test::root tests cases waveform_missing_edge.raw] 2e-10 5e-10
+    delay_test::xcheck [delay_test::raw_case missing_edge [delay_test::without_fall]] 2e-10 5e-10
 } -returnCodes error -match glob -result {waveform_xcheck exited with status 1: *no falling crossing of v(y) *}
 
 test delay-1.6 {a missing file fails} -body {
-    delay_test::xcheck [file join $delay_test::root tests cases waveform_absent.raw] 2e-10 5e-10
+    delay_test::xcheck [file join $delay_test::folder cases absent.raw] 2e-10 5e-10
 } -returnCodes error -match glob -result {waveform_xcheck exited with status 1: *cannot read *}
 
 # deck against numpy, at tt on the extracted cells
