@@ -1,57 +1,21 @@
 # Off current per um of width against channel length, the measured reason for
 # the channel lengths in sw_cstage. Writes doc/reports/channel_length.rst.
 
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
 namespace eval channel_length {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable devices {sg13_lv_nmos sg13_lv_pmos}
     variable lengths {0.13 0.3 0.5 1.0}
-    variable corners {
-        tt {section mos_tt supply 1.2 temperature 25}
-        ss {section mos_ss supply 1.08 temperature 125}
-    }
-}
-
-proc channel_length::kit {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    return [file join $::env(PDK_ROOT) ihp-sg13g2]
-}
-
-# .spiceinit with the kit's OSDI models and one thread
-proc channel_length::spiceinit {folder} {
-    set channel [open [file join [kit] libs.tech ngspice .spiceinit]]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set models {}
-    foreach line $lines {
-        if {[regexp {^\s*osdi\s} $line]} {
-            lappend models [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} ihp-sg13g2] $line]
-        }
-    }
-    if {[llength $models] == 0} {
-        error "the kit's .spiceinit loads no OSDI model"
-    }
-
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel [join $models \n]
-    close $channel
 }
 
 # One off device a point, each {device length width} in um, with a 0 V probe
 # in its drain. The NMOS drain sits at the supply, the PMOS source, gate and
 # bulk at the supply with the drain at ground.
 proc channel_length::deck {corner points} {
-    variable corners
-    set setting [dict get $corners $corner]
-    set models [file join [kit] libs.tech ngspice models cornerMOSlv.lib]
-
     set lines [list "* off current against channel length, $corner"]
-    lappend lines ".lib $models [dict get $setting section]"
-    lappend lines ".temp [dict get $setting temperature]"
-    lappend lines "Vsupply supply 0 [dict get $setting supply]"
+    lappend lines [ngspice::header $corner]
+    lappend lines "Vsupply supply 0 {vdd}"
 
     set index 0
     set names {}
@@ -135,41 +99,14 @@ proc channel_length::parse {text count temperature} {
 
 # off current per um of width, in pA, for each point
 proc channel_length::measure {corner points folder} {
-    variable corners
     file mkdir $folder
-    set folder [file normalize $folder]
-    spiceinit $folder
-
     set deck [file join $folder $corner.cir]
     set channel [open $deck w]
     puts -nonewline $channel [deck $corner $points]
     close $channel
 
-    # ngspice reads .spiceinit from SPICE_USERINIT_DIR and from its working
-    # folder; both name the run folder, and both are put back afterwards.
-    set saved_folder [pwd]
-    set saved_init [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : ""}]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    cd $folder
-    try {
-        set failed [catch {exec ngspice -b $corner.cir 2>@1} output]
-    } finally {
-        cd $saved_folder
-        if {$saved_init eq ""} {
-            unset ::env(SPICE_USERINIT_DIR)
-        } else {
-            set ::env(SPICE_USERINIT_DIR) $saved_init
-        }
-    }
-
-    set channel [open [file join $folder $corner.log] w]
-    puts $channel $output
-    close $channel
-    if {$failed} {
-        error "ngspice failed on $deck, see $corner.log"
-    }
-
-    set temperature [dict get $corners $corner temperature]
+    set output [ngspice::run $folder $corner.log [list ngspice -b $corner.cir]]
+    set temperature [dict get [ngspice::corners] $corner temperature]
     set currents [parse $output [llength $points] $temperature]
     set figures {}
     foreach point $points current $currents {
@@ -237,11 +174,10 @@ proc channel_length::table {header rows} {
 proc channel_length::report {figures} {
     variable devices
     variable lengths
-    variable corners
 
     set corner_rows {}
-    foreach {corner setting} $corners {
-        lappend corner_rows [list $corner [dict get $setting section] \
+    foreach {corner setting} [ngspice::corners] {
+        lappend corner_rows [list $corner mos_[dict get $setting process] \
             [dict get $setting supply] [dict get $setting temperature]]
     }
     set rows {}
@@ -296,7 +232,6 @@ proc channel_length::main {} {
     variable root
     variable devices
     variable lengths
-    variable corners
 
     set points {}
     foreach device $devices {
@@ -307,7 +242,7 @@ proc channel_length::main {} {
 
     set folder [file join $root build channel_length]
     set figures [dict create]
-    foreach corner [dict keys $corners] {
+    foreach corner [dict keys [ngspice::corners]] {
         foreach point $points value [measure $corner $points $folder] {
             lassign $point device length
             dict set figures $corner $device $length $value

@@ -13,7 +13,7 @@ namespace eval delay_test {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable printed {fall_ps rise_ps imbalance_pct gate_ps stage_gates energy_fall_fj energy_rise_fj gate_energy_fj}
 }
-source [file join $delay_test::root bench channel_length.tcl]
+source [file join $delay_test::root bench ngspice.tcl]
 
 proc delay_test::python {} {
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
@@ -104,43 +104,19 @@ proc delay_test::simulate {} {
 
     file delete -force $folder
     file mkdir $folder
-    channel_length::spiceinit $folder
-
-    set corner [dict get $channel_length::corners tt]
-    set models [file join [channel_length::kit] libs.tech ngspice models cornerMOSlv.lib]
     set channel [open [file join $root bench delay.sp]]
     set bench [read $channel]
     close $channel
     set channel [open [file join $folder delay.cir] w]
     puts $channel "* delay at tt"
-    puts $channel ".lib $models [dict get $corner section]"
-    puts $channel ".temp [dict get $corner temperature]"
-    puts $channel ".param vdd=[dict get $corner supply]"
+    puts $channel [ngspice::header tt]
     foreach cell {sw_cstage sg13g2_inv_1} {
         puts $channel ".include [file join $root build extracted $cell.spice]"
     }
     puts -nonewline $channel $bench
     close $channel
 
-    set saved_init [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : ""}]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    cd $folder
-    try {
-        set failed [catch {exec ngspice -b delay.cir 2>@1} output]
-    } finally {
-        cd $here
-        if {$saved_init eq ""} {
-            unset ::env(SPICE_USERINIT_DIR)
-        } else {
-            set ::env(SPICE_USERINIT_DIR) $saved_init
-        }
-    }
-    set channel [open [file join $folder delay.log] w]
-    puts $channel $output
-    close $channel
-    if {$failed} {
-        error "ngspice failed on delay.cir, see [file join $folder delay.log]"
-    }
+    set output [ngspice::run $folder delay.log {ngspice -b delay.cir}]
     foreach line [split $output \n] {
         if {[regexp -nocase {\merror\M|\maborted\M|failed} $line]} {
             error "ngspice reported: [string trim $line]"

@@ -17,10 +17,11 @@ namespace eval leakage_test {
         Mfp sg13_lv_pmos 0.5 0.15
     }
 }
+source [file join $leakage_test::root bench ngspice.tcl]
 source [file join $leakage_test::root bench channel_length.tcl]
 
 proc leakage_test::supply {} {
-    dict get $channel_length::corners tt supply
+    dict get [ngspice::corners] tt supply
 }
 
 # off current of each device times VDD, in nW
@@ -54,42 +55,15 @@ proc leakage_test::bench {} {
     set run [file join $folder hold]
     file delete -force $run
     file mkdir $run
-    channel_length::spiceinit $run
-    set corner [dict get $channel_length::corners tt]
     set header [file join $run header.spice]
     set channel [open $header w]
     puts $channel "* tt"
-    puts $channel ".lib [file join [channel_length::kit] libs.tech ngspice models cornerMOSlv.lib] [dict get $corner section]"
-    puts $channel ".temp [dict get $corner temperature]"
-    puts $channel ".param vdd=[supply]"
+    puts $channel [ngspice::header tt]
     close $channel
 
-    set settings [dict create SIGNOFF_DIR $run SIGNOFF_VDD [supply] SIGNOFF_HEADER $header \
-        SIGNOFF_NETLIST [file join $root build extracted sw_cstage.spice] SPICE_USERINIT_DIR $run]
-    set saved [dict create]
-    dict for {name value} $settings {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-        set ::env($name) $value
-    }
-    cd $root
-    try {
-        set failed [catch {exec tclsh bench/hold.tcl 2>@1} output]
-    } finally {
-        cd $here
-        dict for {name value} $settings {
-            if {[dict exists $saved $name]} {
-                set ::env($name) [dict get $saved $name]
-            } else {
-                unset ::env($name)
-            }
-        }
-    }
-    if {$failed} {
-        error "bench/hold.tcl failed: $output"
-    }
-    return $output
+    set environment [dict create SIGNOFF_DIR $run SIGNOFF_VDD [supply] SIGNOFF_HEADER $header \
+        SIGNOFF_NETLIST [file join $root build extracted sw_cstage.spice]]
+    ngspice::run $run bench.log [list tclsh [file join $root bench hold.tcl]] $environment
 }
 
 # leakage of each state and the two figures from the bench's report

@@ -1,0 +1,40 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ngspice_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable folder [file join $root build ngspice_test]
+}
+source [file join $ngspice_test::root bench ngspice.tcl]
+
+proc ngspice_test::limits {name text} {
+    variable folder
+    file mkdir $folder
+    set path [file join $folder $name.toml]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test ngspice-1.1 {corners of the specification} -body {
+    ngspice::corners
+} -result {tt {process tt supply 1.2 temperature 25} ss {process ss supply 1.08 temperature 125}}
+
+test ngspice-1.2 {header of the slow corner} -body {
+    lrange [split [ngspice::header ss] \n] 1 end
+} -result {{.temp 125} {.param vdd=1.08}}
+
+test ngspice-1.3 {a corner without a temperature fails} -body {
+    ngspice::corners [ngspice_test::limits no_temp "kind = \"cells\"\n\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\n\n\[\[spec\]\]\nname = \"x\"\ntemp = 3\n"]
+} -returnCodes error -match glob -result {a corner in * has no temp}
+
+test ngspice-1.4 {a file with no corner fails} -body {
+    ngspice::corners [ngspice_test::limits none "kind = \"cells\"\n"]
+} -returnCodes error -match glob -result {* has no corner}
+
+test ngspice-1.5 {a corner the specification does not name fails} -body {
+    ngspice::header nocorner
+} -returnCodes error -result {no corner nocorner in the specification}
+
+cleanupTests
