@@ -7,7 +7,7 @@ endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := sw_cstage sw_tapcap
+CELLS := sw_cstage sw_norl sw_norr sw_tapcap
 BUILD := build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -43,6 +43,8 @@ $(BUILD)/gds/%.gds: magic/%.tcl $(DRAW)
 	@mkdir -p $(BUILD)
 	CELL=$* BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) magic/build.tcl > $(BUILD)/$*.magic.log 2>&1 \
 	    || { cat $(BUILD)/$*.magic.log; exit 1; }
+
+$(BUILD)/gds/sw_norl.gds $(BUILD)/gds/sw_norr.gds: magic/nor_stage.tcl
 
 # committed LEF, taken from a fresh build; signoff's rebuilt check compares them
 lef: layout

@@ -8,7 +8,7 @@ namespace eval draw {
     variable via_end 0.045
     variable cell ""
     variable width 0
-    namespace export rect cut polycut via1 wire track label
+    namespace export rect cut polycut via1 wire track label name
 }
 
 proc draw::box {x1 y1 x2 y2} {
@@ -79,6 +79,12 @@ proc draw::label {name layer x1 y1 x2 y2 index class use} {
     port use $use
 }
 
+# net name that is not a port
+proc draw::name {name layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    ::magic::label $name FreeSans 0.1 0 0 0 c $layer
+}
+
 # New cell of the given width, with rails, taps, well and implant bands
 proc draw::start {name w vdd_index vss_index} {
     variable cell $name
@@ -87,7 +93,8 @@ proc draw::start {name w vdd_index vss_index} {
         row_height h rail_width rail \
         nwell_bottom nwb nwell_top nwt nwell_overhang nwo \
         psd_bottom psb psd_top pst psd_overhang pso \
-        ptap_bottom ptb ptap_top ptt ntap_bottom ntb ntap_top ntt
+        ptap_bottom ptb ptap_top ptt ntap_bottom ntb ntap_top ntt \
+        ptap_psd_overhang tpo
 
     drc off
     snap internal
@@ -116,7 +123,7 @@ proc draw::start {name w vdd_index vss_index} {
     # mask hints; every p device stays inside it (template device bands).
     property MASKHINTS_PSD [join [list \
         [expr {-$pso}] $psb [expr {$w + $pso}] $pst \
-        [expr {-$pso}] [expr {$ptb - 0.03}] [expr {$w + $pso}] [expr {$ptt + 0.03}]]]
+        [expr {-$pso}] [expr {$ptb - $tpo}] [expr {$w + $pso}] [expr {$ptt + $tpo}]]]
     property FIXED_BBOX [list 0 0 $w $h]
     property LEFclass "CORE"
     property LEFsite $::template::site_name

@@ -12,9 +12,10 @@ namespace eval template {
         ptap_top ntap_bottom ndiff_bottom ndiff_top pgate_bottom pgate_top
         rstage_transistors kit_um_per_transistor kpin_room ring_stage_width
         track_forward track_reverse track_ks track_kz handshake_separation
+        track_ks_via via1_landing metal1_space
         track_vb track_rst track_ldhigh track_ldlow track_width
         metal2_width metal2_space metal3_width metal3_space track_pitch
-        nwell_to_ndiff nwell_over_pdiff gate_to_tap psd_bloat
+        nwell_to_ndiff nwell_over_pdiff gate_to_tap psd_bloat ptap_psd_overhang psd_to_ngate
         tap_contact_offset tap_contact_pitch
     }
 }
@@ -186,6 +187,27 @@ proc template::problems {} {
     # tracks
     set problems [track_rules Metal2 {forward reverse ks kz} $metal2_width $metal2_space $problems]
     set problems [track_rules Metal3 {vb rst ldhigh ldlow} $metal3_width $metal3_space $problems]
+    # Via1 landings clear of the rails
+    set rail_edge [expr {$rail_width / 2.0 + $via1_landing / 2.0}]
+    set crowded {}
+    foreach name {forward reverse kz} {
+        set y [set track_$name]
+        set gap [expr {min($y, $row_height - $y) - $rail_edge}]
+        if {[less $gap $metal1_space]} {
+            lappend crowded "$name ([um $gap])"
+        }
+    }
+    set problems [found $problems $crowded \
+        "A Via1 on Metal2 track %s lands nearer a rail than the [um $metal1_space] Metal1 space." \
+        "Via1s on Metal2 tracks %s land nearer a rail than the [um $metal1_space] Metal1 space."]
+    set gap [expr {$row_height - $track_ks_via - $rail_edge}]
+    if {[less $gap $metal1_space]} {
+        lappend problems "The KS via at [um $track_ks_via] lands [um $gap] from the VDD rail, less than the [um $metal1_space] Metal1 space."
+    }
+    if {[less [expr {$track_ks_via + $via1_landing / 2.0}] [expr {$track_ks - $track_width / 2.0}]]} {
+        lappend problems "The KS via at [um $track_ks_via] does not reach the KS track at [um $track_ks]."
+    }
+
     set apart [expr {abs($track_reverse - $track_forward)}]
     if {[less $apart $handshake_separation]} {
         lappend problems "The forward and reverse tracks are [um $apart] apart, less than [um $handshake_separation]."
@@ -204,9 +226,9 @@ proc template::problems {} {
     if {[less $below $nwell_to_ndiff]} {
         lappend problems "The n-diffusion band ends [um $below] below the NWell, less than [um $nwell_to_ndiff]."
     }
-    set above [expr {$ndiff_bottom - $ptap_top}]
-    if {[less $above $gate_to_tap]} {
-        lappend problems "The n-diffusion band starts [um $above] above the substrate tap, less than [um $gate_to_tap]."
+    set above [expr {$ndiff_bottom - $ptap_top - $ptap_psd_overhang}]
+    if {[less $above $psd_to_ngate]} {
+        lappend problems "The n-diffusion band starts [um $above] above the pSD of the substrate tap, less than [um $psd_to_ngate]."
     }
     set under [expr {$ntap_bottom - $pgate_top}]
     if {[less $under $gate_to_tap]} {

@@ -23,6 +23,7 @@ namespace eval template {
     variable psd_overhang   0.07
     variable ptap_bottom   -0.15
     variable ptap_top       0.15
+    variable ptap_psd_overhang 0.03
     variable ntap_bottom    3.63
     variable ntap_top       3.93
 
@@ -33,8 +34,9 @@ namespace eval template {
     variable tap_contact_pitch  0.48
 
     # device bands: no gate may leave them, so that the implant band above
-    # stays exactly the kit's
-    variable ndiff_bottom   0.45
+    # stays exactly the kit's. n gates keep the kit's pSD space from the pSD
+    # over the substrate tap, which reaches past the tap itself.
+    variable ndiff_bottom   0.48
     variable ndiff_top      1.44
     variable pgate_bottom   2.06
     variable pgate_top      3.30
@@ -57,8 +59,16 @@ namespace eval template {
     variable handshake_separation 1.26
     variable track_forward  1.26
     variable track_reverse  2.52
-    variable track_ks       2.94
-    variable track_kz       3.36
+    variable track_kz       2.94
+    variable track_ks       3.36
+
+    # A Via1 centred on the top track would put its Metal1 landing within the
+    # Metal1 space of the VDD rail, so KS is reached by a via at ks_via_y, whose
+    # Metal2 pad joins the track from below. KZ passes under that pad too
+    # closely, so in a NOR stage the KZ track starts right of the KS via.
+    variable track_ks_via   3.27
+    variable via1_landing   0.21
+    variable metal1_space   0.18
 
     # Metal3 macro tracks, centre y
     variable track_vb       0.84
@@ -78,5 +88,6 @@ namespace eval template {
     variable nwell_to_ndiff 0.31
     variable nwell_over_pdiff 0.31
     variable gate_to_tap    0.30
+    variable psd_to_ngate   0.30
     variable psd_bloat      0.30
 }

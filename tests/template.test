@@ -70,7 +70,7 @@ test template-4.2 {a Metal3 track 0.01 um off the routing grid} -body {
 
 test template-4.3 {Metal2 space 0.01 um more than the track pitch allows} -body {
     template_test::problems {set template::metal2_space 0.22}
-} -match one_problem -result {Metal2 track pairs reverse/ks (0.42 um) and ks/kz (0.42 um) are nearer than 0.43 um, *}
+} -match one_problem -result {Metal2 track pairs reverse/kz (0.42 um) and ks/kz (0.42 um) are nearer than 0.43 um, *}
 
 # The Metal3 tracks sit two grid steps apart, so only a space past 0.63 um
 # brings them too near.
@@ -79,17 +79,18 @@ test template-4.4 {Metal3 space 0.01 um more than the track pitch allows} -body 
 } -match one_problem -result {Metal3 track pairs vb/rst (0.84 um), * are nearer than 0.85 um, *}
 
 test template-4.5 {a Metal2 track moved 0.01 um toward its neighbour} -body {
-    template_test::problems {set template::track_ks 2.93}
+    template_test::problems {set template::track_kz 2.93}
 } -result [list \
-    {Metal2 track ks (2.93 um) is off the 0.42 um routing grid.} \
-    {Metal2 track pair reverse/ks (0.41 um) is nearer than 0.42 um, the track width plus the Metal2 space.} \
+    {Metal2 track kz (2.93 um) is off the 0.42 um routing grid.} \
+    {Metal2 track pair reverse/kz (0.41 um) is nearer than 0.42 um, the track width plus the Metal2 space.} \
 ]
 
 test template-4.6 {rails 0.01 um wider than the top tracks allow} -body {
     template_test::problems {set template::rail_width 0.64}
 } -result [list \
-    {Metal2 track kz (0.315 um) comes nearer the cell edge than 0.32 um, half the rail width.} \
+    {Metal2 track ks (0.315 um) comes nearer the cell edge than 0.32 um, half the rail width.} \
     {Metal3 track ldlow (0.315 um) comes nearer the cell edge than 0.32 um, half the rail width.} \
+    {The KS via at 3.27 um lands 0.085 um from the VDD rail, less than the 0.18 um Metal1 space.} \
 ]
 
 test template-4.7 {a Metal2 minimum width 0.01 um above the track width} -body {
@@ -103,6 +104,18 @@ test template-4.8 {a Metal3 minimum width 0.01 um above the track width} -body {
 test template-4.9 {forward and reverse tracks one grid step nearer than the separation} -body {
     template_test::problems {set template::track_reverse 2.10}
 } -match one_problem -result {The forward and reverse tracks are 0.84 um apart, less than 1.26 um.}
+
+test template-4.10 {the KS via 0.01 um nearer the VDD rail than a Via1 landing allows} -body {
+    template_test::problems {set template::track_ks_via 3.28}
+} -match one_problem -result {The KS via at 3.28 um lands 0.175 um from the VDD rail, less than the 0.18 um Metal1 space.}
+
+test template-4.11 {the KS via one grid step below the reach of its track} -body {
+    template_test::problems {set template::track_ks_via 3.04}
+} -match one_problem -result {The KS via at 3.04 um does not reach the KS track at 3.36 um.}
+
+test template-4.12 {K tracks in the other order, with KZ under the VDD rail} -body {
+    template_test::problems {set template::track_kz 3.36; set template::track_ks 2.94}
+} -match one_problem -result {A Via1 on Metal2 track kz (0.095 um) lands nearer a rail than the 0.18 um Metal1 space.}
 
 # device bands
 
@@ -118,9 +131,9 @@ test template-5.3 {n-diffusion 0.01 um too near the NWell} -body {
     template_test::problems {set template::ndiff_top 1.45}
 } -match one_problem -result {The n-diffusion band ends 0.3 um below the NWell, less than 0.31 um.}
 
-test template-5.4 {n-diffusion 0.01 um too near the substrate tap} -body {
-    template_test::problems {set template::ndiff_bottom 0.44}
-} -match one_problem -result {The n-diffusion band starts 0.29 um above the substrate tap, less than 0.3 um.}
+test template-5.4 {n-diffusion 0.01 um too near the pSD of the substrate tap} -body {
+    template_test::problems {set template::ndiff_bottom 0.47}
+} -match one_problem -result {The n-diffusion band starts 0.29 um above the pSD of the substrate tap, less than 0.3 um.}
 
 test template-5.5 {p-gate band 0.01 um too near the NWell tap} -body {
     template_test::problems {set template::ntap_bottom 3.59}

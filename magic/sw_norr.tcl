@@ -1,0 +1,5 @@
+# sw_norr layout: NOR stage, Right configuration
+
+source [file join [file dirname [info script]] nor_stage.tcl]
+
+set errors [nor_stage::draw sw_norr right]
