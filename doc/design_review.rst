@@ -148,9 +148,31 @@ again on the extracted netlists once its part exists.
        apart: 0.37 fF and about 96 ps on the same bench.
      - template rule and test template-4.9; delay bench rows delay_cstage_*
 
+   * - 15
+     - The template's n-diffusion band started at 0.45 um, 0.30 um above the
+       substrate tap. The pSD over the tap reaches 0.03 um further, so an n
+       gate at the band's bottom lies 0.27 um from it, against the kit's
+       0.30 um (pSD.j). Every NOR-stage gate would have broken the rule.
+     - medium
+     - The band starts at 0.48 um, and the template rule counts the tap's pSD
+       overhang. sw_cstage has no n gate below 0.965 um, so it is unchanged.
+     - template rule and test template-5.4; signoff drc of every slice
+   * - 16
+     - The review found room for four Metal2 tracks between the rails, but a
+       Via1 centred on the top track (3.36 um) lands on Metal1 0.095 um from
+       the VDD rail, against the 0.18 um Metal1 space. A K node on that track
+       could not be brought up to it anywhere in the cell.
+     - medium
+     - KS takes the top track and is reached by a via at 3.27 um whose Metal2
+       pad joins the track from below; KZ takes 2.94 um, with its via in
+       place. The KS via lies left of where the KZ track starts.
+     - template rules and tests template-4.10 to 4.12; signoff drc and lvs
+       of sw_norl and sw_norr
+
 Rows 11 to 13 come from the second reading and were found by reasoning; none
 was simulated here, because the parts they concern are not built yet. Row 14
-was found on the delay bench while drawing sw_cstage.
+was found on the delay bench while drawing sw_cstage, and rows 15 and 16 by
+Magic's DRC and by reading the kit's rules while drawing the NOR stages.
 
 Checked and found sound in the first review: the handshake table and token
 convention, the forward input arriving last, the Left and Right mechanism,

@@ -20,7 +20,11 @@ cell or another slice in either orientation with merged wells and implant.
 
 Magic grows pSD only around p diffusion, so the scripts add the kit's pSD band
 as mask hints and keep every PMOS gate inside a band whose grown pSD stays
-within it. NMOS keep 0.31 um from the well and 0.30 um from the tap.
+within it. NMOS keep 0.31 um from the well and 0.30 um from the pSD over the
+substrate tap, which reaches 0.03 um past the tap, so the n-diffusion band
+starts at 0.48 um. The first NOR-stage layout put n gates at 0.45 um, where
+Magic's DRC found them 0.27 um from that pSD; sw_cstage has no n gate below
+0.965 um and was not affected.
 
 Ring-stage width
 ----------------
@@ -54,13 +58,13 @@ Tracks
      - 2.52
      - Y from the left edge, R to the right edge
    * - Metal2
-     - KS
-     - 2.94
-     - set-gate K node, right edge of NOR stages
-   * - Metal2
      - KZ
-     - 3.36
+     - 2.94
      - reset-gate K node, right edge of NOR stages
+   * - Metal2
+     - KS
+     - 3.36
+     - set-gate K node, right edge of NOR stages
    * - Metal3
      - VB
      - 0.84
@@ -81,6 +85,14 @@ netlist held 2.0 fF between R and Y, a sharp R edge kicked the held Y down by
 13 % of VDD at ss, and the F to Y delay at tt was about 137 ps. Three steps
 apart the coupling is 0.37 fF and the delay about 96 ps (both from the delay
 bench and signoff extract on that layout).
+
+A Via1 centred on the top Metal2 track would land on Metal1 0.095 um from the
+VDD rail, less than the 0.18 um Metal1 space, so nothing can drop onto that
+track in place. KS sits there and is reached by a via at y = 3.27 um whose
+Metal2 pad joins the track from below; that pad comes too near a KZ track
+below it, so in a NOR stage the KS via lies left of the point where the KZ
+track starts. KZ, one step lower, takes its via in place. Tests template-4.10
+to 4.12 hold the rule.
 
 Track wires are 0.21 um wide, so that a via cut is enclosed on both sides,
 and lie on the router's 0.42 um grid. In a ring row the forward track of one

@@ -187,7 +187,7 @@ proc nor_stage::draw {cell order} {
     # set driver, on the n strip after the gate's VSS contact
     set set_gate [expr {$t2 + 0.31}]
     set set_drain [expr {$set_gate + 0.31}]
-    ndiff $t2 [expr {$set_drain + 0.15}] 0.36
+    ndiff $t2 [expr {$set_drain + 0.15}] 0.50
     gate $set_gate 0.30 2.30
     rect poly [expr {$set_gate - 0.065}] 2.15 [expr {$set_gate + 0.205}] 2.45
     polycut [expr {$set_gate + 0.11}] $high_wire y

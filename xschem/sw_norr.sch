@@ -316,7 +316,7 @@ C {lab_pin.sym} 900 130 3 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 930 80 2 0 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 80 0 0 {name=Mset
 l=0.13u
-w=0.36u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
