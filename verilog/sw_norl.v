@@ -5,7 +5,8 @@ module sw_norl (F, R, Y, KS, KZ);
     input F, R;
     output Y;
 
-    // K nodes of the two NOR gates, for a K-node control slice
+    // K nodes of the two NOR gates, analog, for a K-node control slice;
+    // the model leaves them undriven
     inout KS, KZ;
 
     sw_norl_state state (Y, F, R);
