@@ -51,8 +51,9 @@ lef: layout
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
 
 # generated report pages, committed
-reports:
+reports: netlists
 	tclsh bench/channel_length.tcl
+	tclsh bench/nor_stage.tcl
 
 test:
 	tclsh tests/all.tcl

@@ -62,7 +62,9 @@ again on the extracted netlists once its part exists.
      - The node that drives the NOR stage's output inverter is driven on both
        edges by short-channel devices; the long-channel pair only keeps state.
        Rise and fall from F to Y match within 10 %.
-     - sw_norl and sw_norr one-stage bench and Liberty arcs (issue 3)
+     - rows delay_norl_match and delay_norr_match on the extracted stages
+       (bench/nor.sp), the schematic page doc/reports/nor_stage.rst; Liberty
+       arcs and the ring_l lap time (not built)
    * - 6
      - With an odd token count and inverting stages, each token's edge at a
        stage flips every lap, so single-lap intervals alternate by the rise
@@ -70,9 +72,9 @@ again on the extracted netlists once its part exists.
      - medium
      - Intervals are means over two consecutive laps, drift is fitted to lap
        pairs, and the alternation is its own figure. Rise and fall delays are
-       matched: sw_cstage is sized for it.
-     - row delay_cstage_match (own row, signoff/swdraft.toml); ring benches
-       (not built)
+       matched: sw_cstage, sw_norl and sw_norr are sized for it.
+     - rows delay_cstage_match, delay_norl_match and delay_norr_match (own
+       rows, signoff/swdraft.toml); ring benches (not built)
    * - 7
      - CI time: with measured simulation speed and lap times, 40 laps of
        every ring and setting take 36 to 68 wall minutes on two cores before

@@ -12,6 +12,8 @@ in this project's terms.
 | Cell | What it is | Width | State |
 |---|---|---|---|
 | sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | drawn, signed off for the drawn checks |
+| sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | drawn, signed off for the drawn checks |
+| sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | drawn, signed off for the drawn checks |
 | sw_tapcap | tap and end cap | 0.96 um | drawn, signed off for the drawn checks |
 
 Everything else the plan names is listed in signoff/pending until it is built.
@@ -33,8 +35,9 @@ On a fresh machine, from the repository root:
     make check      # unit tests, then signoff run signoff/swdraft.toml
 
 `make check` is the test command; CI runs it through `.ci/run`, which first
-installs what is missing. `make test` runs the unit tests alone, and `make lef`
-copies freshly written LEF into lef/ for commit.
+installs what is missing. `make test` runs the unit tests alone, `make lef`
+copies freshly written LEF into lef/ for commit, and `make reports` rewrites
+the generated pages in doc/reports from their benches.
 
 ## Layout of the repository
 
