@@ -170,11 +170,27 @@ again on the extracted netlists once its part exists.
        place. The KS via lies left of where the KZ track starts.
      - template rules and tests template-4.10 to 4.12; signoff drc and lvs
        of sw_norl and sw_norr
+   * - 17
+     - The review measured one Left NOR gate without layout parasitics at
+       48.0 to 49.2 ps over waits of 0.2 to 2 ns, and the plan puts the
+       drafting signal at about 0.65 ps a decade of interval. On the
+       extracted sw_norl, where KS carries 2.9 fF of wiring
+       (0.9 fF of it to KZ) and KZ 1.9 fF, the F to S delay grows by 7.6 ps
+       at tt and 26.5 ps at ss over the same waits, because K now decays over
+       the whole range instead of within the first 0.2 ns. The study's lap
+       counts and the Anti-Draft control were planned for the smaller signal.
+     - medium
+     - None in the cells: the wiring is what a ring stage of this width
+       carries, and the extracted cells are what the rings will be. The ring
+       study and the kctl bench size themselves on the extracted figures.
+     - rows delay_norl_set_drift and delay_norr_set_drift (stretch); ring_l
+       and kctl benches (not built)
 
 Rows 11 to 13 come from the second reading and were found by reasoning; none
 was simulated here, because the parts they concern are not built yet. Row 14
-was found on the delay bench while drawing sw_cstage, and rows 15 and 16 by
-Magic's DRC and by reading the kit's rules while drawing the NOR stages.
+was found on the delay bench while drawing sw_cstage, rows 15 and 16 by
+Magic's DRC and by reading the kit's rules while drawing the NOR stages, and
+row 17 on the NOR bench after extraction.
 
 Checked and found sound in the first review: the handshake table and token
 convention, the forward input arriving last, the Left and Right mechanism,
