@@ -2,6 +2,7 @@
 # the channel lengths in sw_cstage. Writes doc/reports/channel_length.rst.
 
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] page.tcl]
 
 namespace eval channel_length {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -124,22 +125,6 @@ proc channel_length::picoamps {value} {
     return [format %.2f $value]
 }
 
-# paragraph broken before column 79
-proc channel_length::wrap {text} {
-    set lines {}
-    set line ""
-    foreach word [regexp -all -inline {\S+} $text] {
-        if {$line ne "" && [string length "$line $word"] > 78} {
-            lappend lines $line
-            set line $word
-        } else {
-            set line [string trimleft "$line $word"]
-        }
-    }
-    lappend lines $line
-    return [join $lines \n]
-}
-
 # rising or falling with length, in words
 proc channel_length::trend {device corner figures} {
     variable lengths
@@ -147,28 +132,6 @@ proc channel_length::trend {device corner figures} {
     set last [dict get $figures $corner $device [lindex $lengths end]]
     set verb [expr {$last > $first ? "rises" : "falls"}]
     return "$device $verb from [picoamps $first] to [picoamps $last] pA per um"
-}
-
-# reStructuredText simple table
-proc channel_length::table {header rows} {
-    set widths {}
-    foreach column $header index {0 1 2 3} {
-        set width [string length $column]
-        foreach row $rows {
-            set width [expr {max($width, [string length [lindex $row $index]])}]
-        }
-        lappend widths $width
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [linsert $rows 0 $header] {
-        lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
-        if {$row eq $header} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines \n]
 }
 
 proc channel_length::report {figures} {
@@ -210,14 +173,14 @@ Change the script and run it again rather than editing the page.
 Corners
 -------
 
-" [table {Corner Section {VDD (V)} {Temperature (C)}} $corner_rows] "
+" [page::table {Corner Section {VDD (V)} {Temperature (C)}} $corner_rows] "
 
 Off current
 -----------
 
-" [table {Device {L (um)} {tt (pA/um)} {ss (pA/um)}} $rows] "
+" [page::table {Device {L (um)} {tt (pA/um)} {ss (pA/um)}} $rows] "
 
-" [wrap "From L = $shortest um to L = $longest um, at tt the off current of\
+" [page::wrap "From L = $shortest um to L = $longest um, at tt the off current of\
         [trend sg13_lv_nmos tt $figures] and that of [trend sg13_lv_pmos tt $figures].\
         At ss the off current of [trend sg13_lv_nmos ss $figures] and that of\
         [trend sg13_lv_pmos ss $figures]. On this comparison the plan's C-element\

@@ -98,6 +98,31 @@ proc nor_stage::stacked {x y} {
     rect m1 [expr {$x - 0.105}] [expr {$y - 0.22}] [expr {$x + 0.105}] [expr {$y + 0.22}]
 }
 
+# inverter from x0, drain on the right or the left; counts are the contacts
+# of the n source, p source, n drain and p drain
+proc nor_stage::inverter {x0 nwidth pwidth counts {drain_side right}} {
+    variable n_contacts
+    variable p_contacts
+    if {$drain_side eq "right"} {
+        lassign [places $x0 {c g c}] source input drain
+    } else {
+        lassign [places $x0 {c g c}] drain input source
+    }
+    set x2 [expr {max($source, $drain) + 0.15}]
+    ndiff $x0 $x2 $nwidth
+    pdiff $x0 $x2 $pwidth
+    gate $input 0.30 3.48
+    lassign $counts n_source p_source n_drain p_drain
+    ncut $source $n_source
+    pcut $source $p_source
+    to_vss $source
+    to_vdd $source
+    ncut $drain $n_drain
+    pcut $drain $p_drain
+    wire m1 $drain [lindex $n_contacts 0] $drain [lindex $p_contacts 0]
+    return [list $source $input $drain]
+}
+
 # NOR gate: n strip VSS|c1|out|c2|VSS, p strip VDD|c1|K|c2|out. The
 # forward-derived input takes c1 (next to VDD) in Left and c2 in Right.
 proc nor_stage::nor_gate {x0 nwidth pwidth pcount} {
@@ -139,17 +164,7 @@ proc nor_stage::draw {cell order} {
     draw::start $cell $w 6 7
 
     # Fb inverter
-    lassign [places 0.30 {c g c}] source input drain
-    ndiff 0.30 1.11 0.70
-    pdiff 0.30 1.11 0.40
-    gate $input 0.30 3.48
-    ncut $source 1
-    pcut $source 1
-    to_vss $source
-    to_vdd $source
-    ncut $drain 2
-    pcut $drain 1
-    wire m1 $drain [lindex $n_contacts 0] $drain 3.15
+    lassign [inverter 0.30 0.70 0.40 {1 1 2 1}] source input drain
     set f_left [expr {$input - 0.15}]
     rect poly [expr {$f_left - 0.15}] [expr {$gap - 0.15}] $input [expr {$gap + 0.15}]
     polycut $f_left $gap y
@@ -263,17 +278,7 @@ proc nor_stage::draw {cell order} {
 
     # output inverter
     set o0 [expr {$k0 + 2.18 + 0.21}]
-    lassign [places $o0 {c g c}] source output y_x
-    ndiff $o0 [expr {$y_x + 0.15}] 0.96
-    pdiff $o0 [expr {$y_x + 0.15}] 0.80
-    gate $output 0.30 3.48
-    ncut $source 2
-    pcut $source 2
-    to_vss $source
-    to_vdd $source
-    ncut $y_x 2
-    pcut $y_x 2
-    wire m1 $y_x [lindex $n_contacts 0] $y_x 3.15
+    lassign [inverter $o0 0.96 0.80 {2 2 2 2}] source output y_x
     via1 $y_x $fwd y
     via1 $y_x $rev y
     set yb_gate [expr {$output - 0.15}]
@@ -283,19 +288,9 @@ proc nor_stage::draw {cell order} {
 
     # Z inverter
     set z0 [expr {$y_x + 0.15 + 0.21}]
-    lassign [places $z0 {c g c}] zb_drain z_gate source
-    ndiff $z0 [expr {$source + 0.15}] 0.80
-    pdiff $z0 [expr {$source + 0.15}] 0.30
-    gate $z_gate 0.30 3.48
-    ncut $zb_drain 2
-    pcut $zb_drain 1
-    wire m1 $zb_drain [lindex $n_contacts 0] $zb_drain 3.15
+    lassign [inverter $z0 0.80 0.30 {1 1 2 1} left] source z_gate zb_drain
     via1 $zb_drain $lane_zb y
     track $lane_zb [expr {$zb_x - 0.15}] [expr {$zb_drain + 0.15}]
-    ncut $source 1
-    pcut $source 1
-    to_vss $source
-    to_vdd $source
     set z_x [expr {$z_gate + 0.15}]
     rect poly $z_gate [expr {$gap - 0.15}] [expr {$z_x + 0.15}] [expr {$gap + 0.15}]
     polycut $z_x $gap y
@@ -330,17 +325,7 @@ proc nor_stage::draw {cell order} {
 
     # Rb inverter
     set i0 [expr {$outer_right + 0.105 + 0.18 - 0.07}]
-    lassign [places $i0 {c g c}] source r_in rb_drain
-    ndiff $i0 [expr {$rb_drain + 0.15}] 0.30
-    pdiff $i0 [expr {$rb_drain + 0.15}] 0.40
-    gate $r_in 0.30 3.48
-    ncut $source 1
-    pcut $source 1
-    to_vss $source
-    to_vdd $source
-    ncut $rb_drain 1
-    pcut $rb_drain 1
-    wire m1 $rb_drain [lindex $n_contacts 0] $rb_drain 3.15
+    lassign [inverter $i0 0.30 0.40 {1 1 1 1}] source r_in rb_drain
     via1 $rb_drain $lane_rb y
     track $lane_rb $rb_end [expr {$rb_drain + 0.15}]
     set r_pad [expr {$r_in - 0.15}]

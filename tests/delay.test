@@ -14,17 +14,7 @@ namespace eval delay_test {
     variable printed {fall_ps rise_ps imbalance_pct gate_ps stage_gates energy_fall_fj energy_rise_fj gate_energy_fj}
 }
 source [file join $delay_test::root bench ngspice.tcl]
-
-proc delay_test::python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    set found [auto_execok python3]
-    if {$found eq ""} {
-        error "no PYTHON_EXE and no python3 on PATH for the numpy reading"
-    }
-    return $found
-}
+source [file join $delay_test::root tests support.tcl]
 
 # "name = number" lines; names outside the list are ignored
 proc delay_test::figures {text names source} {
@@ -56,7 +46,7 @@ proc delay_test::figures {text names source} {
 # numpy reading of one raw file
 proc delay_test::xcheck {raw lead tail} {
     variable script
-    set status [catch {exec [python] $script $raw --lead $lead --tail $tail 2>@1} output options]
+    set status [catch {exec [support::python] $script $raw --lead $lead --tail $tail 2>@1} output options]
     if {$status} {
         regsub {\nchild process exited abnormally$} $output {} output
         set code [dict get $options -errorcode]

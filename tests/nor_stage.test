@@ -11,6 +11,7 @@ namespace eval nor_stage_test {
     variable level_mv 5
 }
 source [file join $nor_stage_test::root bench nor_stage.tcl]
+source [file join $nor_stage_test::root tests support.tcl]
 
 proc nor_stage_test::sample {name} {
     variable root
@@ -20,21 +21,10 @@ proc nor_stage_test::sample {name} {
     return $text
 }
 
-proc nor_stage_test::python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    set found [auto_execok python3]
-    if {$found eq ""} {
-        error "no PYTHON_EXE and no python3 on PATH for the numpy reading"
-    }
-    return $found
-}
-
 # numpy reading of one raw file, every figure exactly once
 proc nor_stage_test::xcheck {raw} {
     variable script
-    set status [catch {exec [python] $script $raw 2>@1} output options]
+    set status [catch {exec [support::python] $script $raw 2>@1} output options]
     if {$status} {
         regsub {\nchild process exited abnormally$} $output {} output
         set code [dict get $options -errorcode]

@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from waveform_xcheck import XcheckError, crossing, number
+from waveform_xcheck import XcheckError, crossing, read_raw
 
 
 WAITS = [200, 500, 1000, 2000]
@@ -17,60 +17,6 @@ def needed():
     for cell, nodes in CELLS.items():
         names += [f"v({node})" for node in nodes] + [f"v(x{cell}.s)", f"v(x{cell}.z)"]
     return names
-
-
-def read_raw(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise XcheckError(f"cannot read {path}: {error.strerror}") from None
-
-    # header
-    header = {}
-    for start, line in enumerate(lines):
-        if line.strip() == "Variables:":
-            break
-        key, _, value = line.partition(":")
-        header[key.strip()] = value.strip()
-    else:
-        raise XcheckError(f"{path}: no Variables section")
-    if header.get("Flags") != "real":
-        raise XcheckError(f"{path}: flags '{header.get('Flags', '')}', not real")
-    counts = [header.get(key, "") for key in ("No. Variables", "No. Points")]
-    if not all(count.isdigit() for count in counts):
-        raise XcheckError(f"{path}: no variable or point count")
-    count, points = (int(text) for text in counts)
-
-    # variables
-    names = []
-    for line in lines[start + 1:start + 1 + count]:
-        fields = line.split()
-        if len(fields) != 3 or fields[0] != str(len(names)):
-            raise XcheckError(f"{path}: garbled variable line '{line.strip()}'")
-        names.append(fields[1].lower())
-    values_at = start + 1 + count
-    if len(names) != count or values_at >= len(lines) or lines[values_at].strip() != "Values:":
-        raise XcheckError(f"{path}: no Values section after {count} variables")
-
-    # values, each point led by its index
-    tokens = " ".join(lines[values_at + 1:]).split()
-    if len(tokens) != points * (count + 1):
-        raise XcheckError(f"{path}: {len(tokens)} fields for {points} points of {count} variables")
-    rows = [tokens[point * (count + 1):(point + 1) * (count + 1)] for point in range(points)]
-    table = numpy.empty((points, count))
-    for point, row in enumerate(rows):
-        if row[0] != str(point):
-            raise XcheckError(f"{path}: point {point} is numbered '{row[0]}'")
-        table[point] = [number(text, f"{path}, point {point}, {name}") for text, name in zip(row[1:], names)]
-
-    vectors = dict(zip(names, table.T))
-    for name in needed():
-        if name not in vectors:
-            raise XcheckError(f"{path}: no vector {name}")
-    if numpy.any(numpy.diff(vectors["time"]) <= 0):
-        raise XcheckError(f"{path}: time does not increase")
-    return vectors
 
 
 def edges(vectors, forward, reverse, level):
@@ -133,7 +79,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        results = figures(read_raw(arguments.raw))
+        results = figures(read_raw(arguments.raw, needed()))
     except XcheckError as error:
         print(f"nor_xcheck: {error}", file=sys.stderr)
         return 1

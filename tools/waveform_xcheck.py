@@ -33,7 +33,7 @@ def number(text, where):
     return value
 
 
-def read_raw(path):
+def read_raw(path, needed=NEEDED):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -85,7 +85,7 @@ def read_raw(path):
     vectors = {}
     for column, name in enumerate(names):
         vectors[name] = table[:, column]
-    for name in NEEDED:
+    for name in needed:
         if name not in vectors:
             raise XcheckError(f"{path}: no vector {name}")
     if numpy.any(numpy.diff(vectors["time"]) <= 0):
