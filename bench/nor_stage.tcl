@@ -313,10 +313,13 @@ proc nor_stage::main {} {
         dict set figures $corner $message
     }
 
+    # The page is written in full before it is opened, because opening it
+    # empties a tracked file, and the revision would then read as changed.
+    set text [report $figures [revision]]
     set page [file join $root doc reports nor_stage.rst]
     file mkdir [file dirname $page]
     set channel [open $page w]
-    puts -nonewline $channel [report $figures [revision]]
+    puts -nonewline $channel $text
     close $channel
     puts "wrote [file join doc reports nor_stage.rst]"
 }
