@@ -313,8 +313,8 @@ proc nor_stage::main {} {
         dict set figures $corner $message
     }
 
-    # The page is written in full before it is opened, because opening it
-    # empties a tracked file, and the revision would then read as changed.
+    # Build the text before opening the page: opening it empties a tracked
+    # file, and the revision would then read as changed.
     set text [report $figures [revision]]
     set page [file join $root doc reports nor_stage.rst]
     file mkdir [file dirname $page]
