@@ -46,8 +46,8 @@ let stage_gates = (rise + fall) / (gate_fall + gate_rise)
 * Each window runs from 300 ps before an output's VDD/2 crossing to 1 ns after
 * it. At both corners it holds the whole input edge that causes the output
 * edge, the output edge, the keeper's flip and the leakage over those 1.3 ns;
-* nothing is subtracted. The R edges, 1.5 ns ahead of each F edge so that Y
-* has settled, fall outside every window.
+* nothing is subtracted. The R edges lead the F rise by 1.5 ns and the F fall
+* by 2 ns, and fall outside every window.
 let lead = 3e-10
 let tail = 1e-9
 meas tran y_fall_at when v(y)=$&half fall=1
