@@ -116,3 +116,89 @@ proc ngspice::run {folder log command {environment {}}} {
     }
     return $output
 }
+
+# one worker a core that this process may use
+proc ngspice::workers {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "cannot count the cores: $count"
+    }
+    return $count
+}
+
+# CPU seconds of the children that this process has waited for
+proc ngspice::children_cpu {} {
+    variable ticks
+    if {![info exists ticks]} {
+        set ticks [exec getconf CLK_TCK]
+    }
+    set channel [open /proc/[pid]/stat]
+    set text [read $channel]
+    close $channel
+    # cutime and cstime, counted from the field after the command name
+    set fields [regexp -all -inline {\S+} [string range $text [string last ) $text]+1 end]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+}
+
+# Run decks side by side, each in its own run folder, with at most workers
+# runs at a time. runs is a list of {folder deck}; the result is a dict of
+# folder -> {output cpu_seconds}. A run that fails fails the whole pool once
+# the others have ended.
+proc ngspice::pool {runs {workers ""}} {
+    variable pool
+    if {$workers eq ""} {
+        set workers [workers]
+    }
+    array unset pool
+    set pool(running) 0
+    set pool(results) [dict create]
+    set pool(failures) {}
+    set queue $runs
+
+    while {[llength $queue] || $pool(running)} {
+        while {$pool(running) < $workers && [llength $queue]} {
+            set queue [lassign $queue run]
+            launch {*}$run
+        }
+        vwait ::ngspice::pool(running)
+    }
+    if {[llength $pool(failures)]} {
+        error [join $pool(failures) \n]
+    }
+    return $pool(results)
+}
+
+proc ngspice::launch {folder deck} {
+    variable pool
+    set path [file normalize $folder]
+    spiceinit $path
+    set command [list sh -c {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b "$2" 2>&1} sh $path $deck]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    set pool(output,$channel) ""
+    fileevent $channel readable [list ngspice::collect $channel $folder $deck]
+    incr pool(running)
+}
+
+proc ngspice::collect {channel folder deck} {
+    variable pool
+    append pool(output,$channel) [read $channel]
+    if {![eof $channel]} return
+
+    # Close blocking, so that the child is waited for and its status seen.
+    fconfigure $channel -blocking 1
+    set before [children_cpu]
+    set failed [catch {close $channel} message]
+    set cpu [expr {[children_cpu] - $before}]
+    set output $pool(output,$channel)
+    unset pool(output,$channel)
+
+    set log [file join $folder [file rootname $deck].log]
+    set stream [open $log w]
+    puts -nonewline $stream $output
+    close $stream
+    if {$failed} {
+        lappend pool(failures) "ngspice failed on $folder/$deck, see $log: $message"
+    }
+    dict set pool(results) $folder [list $output $cpu]
+    incr pool(running) -1
+}
