@@ -16,8 +16,9 @@ CONFIG := signoff/swdraft.toml
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 DRAW := magic/draw.tcl magic/build.tcl template/swdraft.tcl
+CHARACTERISER := char/char.tcl char/deck.tcl char/measure.tcl char/liberty.tcl bench/ngspice.tcl
 
-.PHONY: all netlists layout lef test check ring17 pending reports clean
+.PHONY: all netlists layout lef extracted liberty verilog lib test check ring17 pending reports clean
 
 all: netlists layout
 
@@ -50,6 +51,37 @@ $(BUILD)/gds/sw_norl.gds $(BUILD)/gds/sw_norr.gds: magic/nor_stage.tcl
 lef: layout
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
 
+# netlists with parasitics, the ones signoff's own checks simulate
+extracted: $(BUILD)/extracted/stamp
+
+$(BUILD)/extracted/stamp: $(LAYOUTS) $(NETLISTS)
+	@mkdir -p $(BUILD)/extracted
+	signoff extract $(CONFIG) $(CELLS) > $(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
+	@touch $@
+
+# Liberty at every corner of the specification, from the extracted netlists;
+# signoff's rebuilt check compares it with the committed lib/
+liberty: $(BUILD)/lib/stamp
+
+$(BUILD)/lib/stamp: $(BUILD)/extracted/stamp $(CHARACTERISER) $(CELLS:%=lef/%.lef) signoff/swdraft.limits.toml
+	tclsh char/char.tcl $(BUILD)/lib $(CELLS)
+	@touch $@
+
+# Verilog models with delays from the committed typical Liberty
+verilog: $(CELLS:%=$(BUILD)/verilog/%.v)
+
+$(BUILD)/verilog/%.v: lib/tt/swdraft_tt.lib char/verilog.tcl char/libread.tcl
+	tclsh char/verilog.tcl lib/tt/swdraft_tt.lib $(BUILD)/verilog $*
+
+# committed Liberty, Verilog and datasheet timing, from a fresh characterisation
+lib: liberty
+	for folder in $(BUILD)/lib/*/; do \
+	    corner=$$(basename $$folder); mkdir -p lib/$$corner; cp $$folder/swdraft_$$corner.lib lib/$$corner/; \
+	done
+	$(MAKE) --no-print-directory verilog
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
+	tclsh char/datasheet.tcl
+
 # generated report pages, committed
 reports: netlists
 	tclsh bench/channel_length.tcl
@@ -59,7 +91,7 @@ test:
 	tclsh tests/all.tcl
 
 # unit tests first, then signoff whole; each prints its wall time for the CI log
-check: all
+check: all liberty verilog
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	    echo "=== unit tests: $$(( $$(date +%s) - start )) s wall"; exit $$status
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
