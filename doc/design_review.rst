@@ -186,11 +186,28 @@ again on the extracted netlists once its part exists.
      - rows delay_norl_set_drift and delay_norr_set_drift (stretch); ring_l
        and kctl benches (not built)
 
+   * - 18
+     - Liberty gives one delay for an arc, but a Left stage's delay grows
+       with the time its other input has been settled, because K keeps
+       decaying: in one ngspice run of the extracted sw_norl made while
+       choosing the characteriser's settling time (slew 96.6 ps, load 5 fF),
+       the F to Y rise grew from 241.5 to 246.6 ps at tt and from 372.0 to
+       381.5 ps at ss as that time went from 2 to 40 ns. signoff's re-simulation settles the other input
+       for 2 ns at light loads and for longer at heavy ones, and a table
+       taken at another time could miss its 5 % bound.
+     - low
+     - The characteriser settles the other input 5 ns before each measured
+       edge, and 40 ns longer for each pF of load so that Y has settled
+       too. The tables are the Charlie asymptotes the plan asks for, and the
+       ring's own intervals come from the ring benches, not from Liberty.
+     - arcs check of sw_norl and sw_norr at tt and ss; row
+       delay_norl_set_drift
+
 Rows 11 to 13 come from the second reading and were found by reasoning; none
 was simulated here, because the parts they concern are not built yet. Row 14
 was found on the delay bench while drawing sw_cstage, rows 15 and 16 by
-Magic's DRC and by reading the kit's rules while drawing the NOR stages, and
-row 17 on the NOR bench after extraction.
+Magic's DRC and by reading the kit's rules while drawing the NOR stages, row
+17 on the NOR bench after extraction, and row 18 while characterising.
 
 Checked and found sound in the first review: the handshake table and token
 convention, the forward input arriving last, the Left and Right mechanism,

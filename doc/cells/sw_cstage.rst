@@ -35,7 +35,12 @@ Y = NOT C(F, NOT R), where C is the Muller C-element.
      - Y (hold)
 
 The Verilog model verilog/sw_cstage.v gives the same table as a primitive; a
-state that the table does not drive starts unknown.
+state that the table does not drive starts unknown. Its specify block holds the
+typical corner's delays at the ring-neighbour point (Timing and power, below),
+and char/verilog.tcl writes it from the committed Liberty. The Liberty
+describes the cell with a statetable on F and R and its state function on Y,
+with one arc for each way Y moves: F to Y fall when R is low, F to Y rise when
+R is high, R to Y fall when F is high and R to Y rise when F is low.
 
 Pins
 ----
@@ -165,6 +170,24 @@ two. The off current per um of width, from ``tclsh bench/channel_length.tcl``
 The pull-down stack is 0.475 um wide so that the F to Y rise and fall delays
 match at both corners. In the delay bench on an earlier layout, 0.45 um gave a
 fall 9 % slower than the rise at ss, and 0.50 um a fall 8 % faster at tt.
+
+Timing and power
+----------------
+
+lib/tt/swdraft_tt.lib and lib/ss/swdraft_ss.lib hold the cell on the kit's
+7 x 7 grid of input slew and output load, with the kit's units and
+thresholds, so that the two libraries mix in one STA run. char/char.tcl drives
+ngspice on the netlist that signoff extract writes. Each arc is measured with
+the other input settled 5 ns before the edge, and 40 ns more for each pF of
+load, which puts it on an asymptote of the Charlie diagram; signoff's arcs
+check simulates each table again at a grid point. Y's max_capacitance is the
+load at which its slowest transition reaches the grid's last slew, 2.5074 ns,
+so that the next cell's tables are never read past their end.
+
+.. include:: timing/sw_cstage.rst
+
+At the ring-neighbour point the figures differ from those of the delay bench
+below, whose input edge is an inverter's and whose load is two real inputs.
 
 Measured figures
 ----------------

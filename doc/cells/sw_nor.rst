@@ -44,8 +44,9 @@ Function
 Y = NOT C(F, NOT R), as for sw_cstage (doc/cells/sw_cstage.rst): Y falls
 when F = 1 and R = 0, rises when F = 0 and R = 1, and holds otherwise. The
 Verilog models verilog/sw_norl.v and verilog/sw_norr.v give the same table as
-a primitive and leave KS and KZ undriven; signoff's logic check runs with KS
-and KZ open (the bias key in signoff/swdraft.toml), because they carry no
+a primitive, with the typical corner's delays at the ring-neighbour point in a
+specify block, and leave KS and KZ undriven; signoff's logic check runs with
+KS and KZ open (the bias key in signoff/swdraft.toml), because they carry no
 logic.
 
 Pins
@@ -277,8 +278,28 @@ change the study looks for. In every wait one of the two K nodes is held at
 VDD by its upper PMOS and only the other can decay, so the coupling between
 them only adds to their capacitance.
 
-Energy and leakage of these stages are not measured yet; they come with the
-Liberty of the release-1 stages.
+Timing and power
+----------------
+
+The Liberty of both cells (lib/tt/swdraft_tt.lib and lib/ss/swdraft_ss.lib)
+is written as for sw_cstage (doc/cells/sw_cstage.rst, Timing and power): the
+kit's grid, units and thresholds, a statetable, and each arc measured with
+the other input settled 5 ns before the edge, and 40 ns more for each pF of
+load. For sw_norl that settling time matters, because K keeps decaying while
+the other input stands. The tables give the delay after a long wait; in a
+ring, where R leads F by about 1 ns, the Left stage is faster by about the set
+drift that the NOR bench shows under Measured figures (design review, row 18).
+KS and KZ are inout pins with no timing.
+
+sw_norl
+~~~~~~~
+
+.. include:: timing/sw_norl.rst
+
+sw_norr
+~~~~~~~
+
+.. include:: timing/sw_norr.rst
 
 Cross-checks and faults
 -----------------------

@@ -51,6 +51,16 @@ signoff/swdraft.toml`` (CI log of the commit that adds this page). The kit has
 no tap or end-cap cell, since its cells tie their own wells; the nearest kit
 cell by size is sg13g2_fill_2, also 0.96 um wide.
 
+Views
+-----
+
+The Liberty at each corner gives the area and a cell_leakage_power of 0, and
+marks the cell dont_touch and dont_use, as the kit does for its fill cells.
+The extracted netlist holds no device, only the 0.09 fF between the rails, so
+there is nothing to leak in the kit's models; the well and substrate diodes
+under the ties are not modelled. verilog/sw_tapcap.v is a module with no
+ports.
+
 Layout
 ------
 
