@@ -11,13 +11,15 @@ in this project's terms.
 
 | Cell | What it is | Width | State |
 |---|---|---|---|
-| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | drawn, signed off for the drawn checks |
-| sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | drawn, signed off for the drawn checks |
-| sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | drawn, signed off for the drawn checks |
-| sw_tapcap | tap and end cap | 0.96 um | drawn, signed off for the drawn checks |
+| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | drawn and characterised, signed off for the drawn and model checks |
+| sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | drawn and characterised, signed off for the drawn and model checks |
+| sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | drawn and characterised, signed off for the drawn and model checks |
+| sw_tapcap | tap and end cap | 0.96 um | drawn, signed off for the drawn checks; area only in Liberty |
 
 Everything else the plan names is listed in signoff/pending until it is built.
-Datasheets are in doc/cells.
+Datasheets are in doc/cells. Liberty for the specification's corners is in
+lib/tt and lib/ss, on the kit's grid and in its units, and the Verilog models
+in verilog/ carry the typical corner's delays.
 
 ## Tools
 
@@ -39,6 +41,28 @@ installs what is missing. `make test` runs the unit tests alone, `make lef`
 copies freshly written LEF into lef/ for commit, and `make reports` rewrites
 the generated pages in doc/reports from their benches.
 
+`make lib` regenerates the Liberty: it extracts the cells with signoff
+extract, characterises them with char/char.tcl into build/lib, copies the
+result into lib/, writes the Verilog models from lib/tt into verilog/, and
+rewrites the timing tables of the datasheets in doc/cells/timing. Commit all
+three after it. `make liberty` does the first two steps only; CI runs it and
+signoff's rebuilt check compares build/lib with lib/.
+
+## Characterisation time
+
+char/char.tcl runs one ngspice process a core (`nproc`), each on its own run
+folder and one slew of the grid, and prints its CPU and wall time by corner.
+In the CI run of commit 013f333 on a clean clone, limited to two cores by
+taskset, sw_cstage, sw_norl and sw_norr took:
+
+| Corner | ngspice runs | CPU | Wall |
+|---|---|---|---|
+| tt | 24 | 275 s | 141 s |
+| ss | 24 | 266 s | 138 s |
+
+With the extraction before it, the characterisation step of that CI run took
+282 s of its 7 min 29 s.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -47,8 +71,9 @@ the generated pages in doc/reports from their benches.
 | xschem/ | schematics and symbols, the source of truth |
 | magic/ | one layout script per slice, and the drawing helpers |
 | bench/ | benches and their Tcl drivers |
+| char/ | the characteriser, the Liberty reader and the Verilog and datasheet writers |
 | tools/ | cross-check helpers |
-| lef/, verilog/ | committed views; lef/ is rebuilt and compared in CI |
+| lef/, lib/, verilog/ | committed views, rebuilt and compared in CI |
 | signoff/ | swdraft.limits.toml (the locked specification), swdraft.toml, pending |
 | tests/ | tcltest files, cases/ (written here), fixtures/ (taken from elsewhere), faults/ |
 | doc/ | datasheets, design review, reports |
