@@ -320,25 +320,12 @@ proc libread::has {group name} {
     return 0
 }
 
-# the value of a simple attribute, which must be given once
-proc libread::attribute {group name} {
-    set values {}
-    foreach statement [lindex $group 3] {
-        if {[lindex $statement 0] eq "simple" && [lindex $statement 1] eq $name} {
-            lappend values [lindex $statement 2]
-        }
-    }
-    if {[llength $values] != 1} {
-        error "[title $group] gives [expr {[llength $values] ? [llength $values] : "no"}] $name"
-    }
-    return [lindex $values 0]
-}
-
-# the arguments of a complex attribute, which must be given once
-proc libread::arguments {group name} {
+# the value of a simple attribute, or the arguments of a complex one, which
+# must be given once
+proc libread::given {group type name} {
     set found {}
     foreach statement [lindex $group 3] {
-        if {[lindex $statement 0] eq "complex" && [lindex $statement 1] eq $name} {
+        if {[lindex $statement 0] eq $type && [lindex $statement 1] eq $name} {
             lappend found [lindex $statement 2]
         }
     }
@@ -346,6 +333,14 @@ proc libread::arguments {group name} {
         error "[title $group] gives [expr {[llength $found] ? [llength $found] : "no"}] $name"
     }
     return [lindex $found 0]
+}
+
+proc libread::attribute {group name} {
+    given $group simple $name
+}
+
+proc libread::arguments {group name} {
+    given $group complex $name
 }
 
 proc libread::number {text what} {
