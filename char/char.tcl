@@ -1,7 +1,6 @@
-# Characterise the swdraft cells at every corner of the specification:
+# Liberty of the swdraft cells at each corner of the specification, from the
+# netlists that signoff extract writes:
 #   tclsh char/char.tcl OUTPUT CELL...
-# writes OUTPUT/CORNER/swdraft_CORNER.lib from the netlists that signoff
-# extract wrote in build/extracted.
 
 namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -11,7 +10,7 @@ source [file join $char::root char deck.tcl]
 source [file join $char::root char measure.tcl]
 source [file join $char::root char liberty.tcl]
 
-# ports of a cell that Liberty times, and the stages' sequence of events
+# a ring stage has F, R and Y
 proc char::is_stage {ports} {
     return [expr {"F" in $ports && "R" in $ports && "Y" in $ports}]
 }
@@ -34,7 +33,7 @@ proc char::write {path text} {
     close $channel
 }
 
-# names of the measures that deck::grid writes for one point
+# names of the measures that deck::row writes for one point
 proc char::names {point} {
     set names {}
     foreach event $deck::events k [deck::range 1 [expr {[llength $deck::events] + 1}]] {
@@ -55,9 +54,9 @@ proc char::sense {level edge} {
     return [expr {($level == 1) == ($edge eq "rise") ? "positive_unate" : "negative_unate"}]
 }
 
-# Tables of a stage from the grid run: arcs, output and input energy,
-# capacitance, and the nets at the end of each event for the hold states.
-proc char::tables {values slews loads vdd nets} {
+# Tables of a stage from the grid runs: arcs, output and input energy, and
+# input capacitance
+proc char::tables {values slews loads vdd} {
     set arcs {}
     set power [dict create]
     set pins [dict create]
@@ -125,8 +124,8 @@ proc char::tables {values slews loads vdd nets} {
     foreach pin {F R} {
         set setting [dict create energy [dict get $energy $pin]]
         foreach edge {rise fall} {
-            set values_here [dict get $charge $pin,$edge]
-            dict set setting $edge [expr {[tcl::mathop::+ {*}$values_here] / [llength $values_here]}]
+            set charges [dict get $charge $pin,$edge]
+            dict set setting $edge [expr {[tcl::mathop::+ {*}$charges] / [llength $charges]}]
         }
         dict set pins $pin $setting
     }
@@ -134,7 +133,7 @@ proc char::tables {values slews loads vdd nets} {
 }
 
 # nets of the first point at the end of the event that first leaves each hold state
-proc char::hold_starts {values nets vdd} {
+proc char::hold_starts {values nets} {
     set starts [dict create]
     foreach state $deck::states k [deck::range 1 [expr {[llength $deck::events] + 1}]] {
         if {[dict exists $starts $state]} continue
@@ -244,8 +243,8 @@ proc char::main {arguments} {
             if {[catch {measure::read $text $names} values]} {
                 error "$cell at $corner: $values"
             }
-            dict set tables $cell [tables $values $slews $loads $vdd $nets]
-            dict set tables $cell starts [hold_starts $values $nets $vdd]
+            dict set tables $cell [tables $values $slews $loads $vdd]
+            dict set tables $cell starts [hold_starts $values $nets]
             set hold [file join $folder hold]
             file mkdir $hold
             write [file join $hold hold.sp] [deck::hold $cell $netlist $models $vdd [dict get $tables $cell starts]]

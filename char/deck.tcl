@@ -1,5 +1,5 @@
-# Decks of the characteriser: one transient over the whole grid of a stage,
-# and one operating point for its hold states.
+# Decks of the characteriser: transients of a stage over the grid, one deck a
+# slew, and an operating point for its hold states
 
 namespace eval deck {
     # The other input settles this long before each measured edge starts, and

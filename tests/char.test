@@ -46,7 +46,7 @@ proc char_test::values {args} {
 }
 
 proc char_test::tables {args} {
-    return [char::tables [values {*}$args] {1e-11} {1e-15} 1.2 {}]
+    return [char::tables [values {*}$args] {1e-11} {1e-15} 1.2]
 }
 
 # reading ngspice output
