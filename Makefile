@@ -16,7 +16,7 @@ CONFIG := signoff/swdraft.toml
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 DRAW := magic/draw.tcl magic/build.tcl template/swdraft.tcl
-CHARACTERISER := char/char.tcl char/deck.tcl char/measure.tcl char/liberty.tcl bench/ngspice.tcl
+CHARACTERISER := char/char.tcl char/deck.tcl char/measure.tcl char/liberty.tcl char/libread.tcl bench/ngspice.tcl
 
 .PHONY: all netlists layout lef extracted liberty verilog lib test check ring17 pending reports clean
 

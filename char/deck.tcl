@@ -88,8 +88,8 @@ proc deck::seconds {value} {
     return [format %.6gn [expr {$value * 1e9}]]
 }
 
-# PWL of one input through the events
-proc deck::source {pin start slew load vdd} {
+# PWL points of one input through the events, in seconds and volts
+proc deck::points {pin start slew load vdd} {
     variable events
     set ramp [expr {$slew / 0.6}]
     set level $start
@@ -97,11 +97,15 @@ proc deck::source {pin start slew load vdd} {
     foreach event $events time [lrange [times $slew $load] 0 end-1] {
         lassign $event moved new
         if {$moved ne $pin} continue
-        lappend points [seconds $time] [expr {$level * $vdd}] \
-            [seconds [expr {$time + $ramp}]] [expr {$new * $vdd}]
+        lappend points [format %.12g $time] [expr {$level * $vdd}] \
+            [format %.12g [expr {$time + $ramp}]] [expr {$new * $vdd}]
         set level $new
     }
-    return "pwl([join $points])"
+    return $points
+}
+
+proc deck::source {pin start slew load vdd} {
+    return "pwl([join [points $pin $start $slew $load $vdd]])"
 }
 
 # instance line with its ports on the nodes; K nodes and other analog ports
@@ -115,15 +119,6 @@ proc deck::instance {name cell ports {suffix ""}} {
         }
     }
     return "$name [join $nodes] $cell"
-}
-
-# pairs of a PWL as plain numbers, for alter
-proc deck::points {pwl} {
-    set values {}
-    foreach {time volts} [string range $pwl 4 end-1] {
-        lappend values [format %.12g [expr {[string trimright $time n] * 1e-9}]] $volts
-    }
-    return $values
 }
 
 # Transient deck of one slew over every load: one instance, and one run a
@@ -155,8 +150,8 @@ proc deck::row {cell netlist header vdd slews i loads} {
         set times [times $slew $load]
         if {$j > 0} {
             lappend lines "destroy all" \
-                "alter @vf\[pwl\] = \[ [points [source F 0 $slew $load $vdd]] \]" \
-                "alter @vr\[pwl\] = \[ [points [source R 1 $slew $load $vdd]] \]" \
+                "alter @vf\[pwl\] = \[ [points F 0 $slew $load $vdd] \]" \
+                "alter @vr\[pwl\] = \[ [points R 1 $slew $load $vdd] \]" \
                 "alter c = $load"
         }
         lappend lines "tran 1p [seconds [expr {[lindex $times end] + 1e-10}]] 0 20p"

@@ -14,15 +14,8 @@ namespace eval liberty {
         nom_process
     }
     variable templates {TIMING_DELAY_7x7ds1 POWER_7x7ds1 passive_POWER_7x1ds1}
-
-    # The tables are written in these units, so the kit must use them too.
-    variable units {
-        time_unit {{"1ns"} 1e-9}
-        capacitive_load_unit {(1,pf) 1e-12}
-        voltage_unit {{"1V"} 1}
-        leakage_power_unit {{"1pW"} 1e-12}
-    }
 }
+source [file join [file dirname [file normalize [info script]]] libread.tcl]
 
 # The kit's Liberty of a corner, found by supply and temperature
 proc liberty::kit_file {kit supply temperature} {
@@ -35,11 +28,17 @@ proc liberty::kit_file {kit supply temperature} {
     return [lindex $found 0]
 }
 
-# {attributes {name line ...} templates {name {kind body}}} of a kit Liberty
+# {library {parsed} attributes {name line ...} templates {name {kind lines}}}
+# of a kit Liberty, its lines to be copied as they stand
 proc liberty::kit_header {path} {
     variable copied
     variable templates
-    variable units
+
+    # The tables are written in the units that libread reads, so the kit must
+    # use them too.
+    set library [libread::load $path {}]
+    libread::check_units $library
+
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -50,12 +49,6 @@ proc liberty::kit_header {path} {
             error "[file tail $path] has no $name"
         }
         dict set attributes $name [string trim $line]
-    }
-    dict for {name setting} $units {
-        set stated [regsub -all {\s} [dict get $attributes $name] ""]
-        if {![string match "*[lindex $setting 0];" $stated]} {
-            error "[file tail $path] gives $stated, and the tables are written in [lindex $setting 0]"
-        }
     }
 
     set found [dict create]
@@ -71,18 +64,14 @@ proc liberty::kit_header {path} {
         }
         dict set found $name [list $kind $lines]
     }
-    return [dict create attributes $attributes templates $found]
+    return [dict create library $library attributes $attributes templates $found]
 }
 
 # index_N of a template, as numbers
 proc liberty::index {header template number} {
-    lassign [dict get $header templates $template] kind lines
-    foreach line $lines {
-        if {[regexp "^index_$number\\s*\\(\\s*\"(\[^\"\]*)\"" $line -> values]} {
-            return [lmap value [split $values ,] {expr {double([string trim $value])}}]
-        }
-    }
-    error "template $template has no index_$number"
+    set library [dict get $header library]
+    set found [concat [libread::groups $library lu_table_template $template] [libread::groups $library power_lut_template $template]]
+    libread::index $library [libread::only $found "templates named $template"] $number "template $template"
 }
 
 proc liberty::number {value {scale 1}} {

@@ -91,13 +91,8 @@ proc libread::describe {token} {
 }
 
 proc libread::next {} {
-    variable stream
     variable at
-    variable last
-    if {$at >= [llength $stream]} {
-        return [list end "" $last -1]
-    }
-    set token [lindex $stream $at]
+    set token [peek]
     incr at
     return $token
 }
@@ -237,10 +232,11 @@ proc libread::group_tokens {text start line} {
     }
 }
 
-# The library in the file at path. With cell names, only the text before the
-# first cell and the groups of the cells named are parsed, so that reading one
-# cell of the kit's 1.7 MB libraries leaves the other cells alone.
-proc libread::load {path {cells {}}} {
+# The library in the file at path. With a list of cell names, only the text
+# before the first cell and the groups of the cells named are parsed, so that
+# reading one cell of the kit's 1.7 MB libraries leaves the other cells alone;
+# an empty list reads the library's own attributes and templates.
+proc libread::load {path {cells *}} {
     set name [file tail $path]
     if {[catch {open $path} channel]} {
         error "cannot read $path: $channel"
@@ -248,7 +244,7 @@ proc libread::load {path {cells {}}} {
     set text [read $channel]
     close $channel
 
-    if {![llength $cells]} {
+    if {$cells eq "*"} {
         return [parse [tokens $text 0 1] $name]
     }
 
@@ -260,6 +256,9 @@ proc libread::load {path {cells {}}} {
             set first [lindex $whole 0]
         }
         dict lappend heads $found [lindex $whole 0]
+    }
+    if {$first < 0} {
+        return [parse [tokens $text 0 1] $name]
     }
     set stream [tokens [string range $text 0 $first-1] 0 1]
     foreach cell $cells {

@@ -238,7 +238,7 @@ test char-6.3 {a kit Liberty in other units fails} -setup {
     close $channel
 } -body {
     liberty::kit_header $path
-} -returnCodes error -result {nokit.lib gives time_unit:"1ps";, and the tables are written in "1ns"}
+} -returnCodes error -result {library sg13g2_stdcell_typ_1p20V_25C gives time_unit "1ps", and it is read as "1ns"}
 
 test char-6.4 {a kit Liberty without a template fails} -setup {
     file mkdir $char_test::folder
@@ -260,7 +260,7 @@ test char-7.1 {events keep the settling time after each edge} -body {
 
 test char-7.2 {each input moves on its own events} -body {
     list [deck::source F 0 0.6e-9 0.1e-12 1.2] [deck::source R 1 0.6e-9 0.1e-12 1.2]
-} -result {{pwl(0 0.0 19n 0.0 20n 1.2 29n 1.2 30n 0.0 49n 0.0 50n 1.2 79n 1.2 80n 0.0)} {pwl(0 1.2 9n 1.2 10n 0.0 39n 0.0 40n 1.2 59n 1.2 60n 0.0 69n 0.0 70n 1.2)}}
+} -result {{pwl(0 0.0 1.9e-08 0.0 2e-08 1.2 2.9e-08 1.2 3e-08 0.0 4.9e-08 0.0 5e-08 1.2 7.9e-08 1.2 8e-08 0.0)} {pwl(0 1.2 9e-09 1.2 1e-08 0.0 3.9e-08 0.0 4e-08 1.2 5.9e-08 1.2 6e-08 0.0 6.9e-08 0.0 7e-08 1.2)}}
 
 test char-7.3 {a netlist without the cell fails} -setup {
     file mkdir $char_test::folder
