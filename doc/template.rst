@@ -61,10 +61,6 @@ Tracks
      - KZ
      - 2.94
      - reset-gate K node, right edge of NOR stages
-   * - Metal2
-     - KS
-     - 3.36
-     - set-gate K node, right edge of NOR stages
    * - Metal3
      - VB
      - 0.84
@@ -77,6 +73,10 @@ Tracks
      - LD high, LD low
      - 2.52, 3.36
      - the macro's two load lines
+   * - Metal3
+     - KS
+     - 2.94
+     - set-gate K node, right edge of NOR stages
 
 The forward and reverse tracks run the length of a ring row side by side, and
 carry the outputs of neighbouring stages, so they sit three grid steps apart.
@@ -86,13 +86,18 @@ netlist held 2.0 fF between R and Y, a sharp R edge kicked the held Y down by
 apart the coupling is 0.37 fF and the delay about 96 ps (both from the delay
 bench and signoff extract on that layout).
 
-A Via1 centred on the top Metal2 track would land on Metal1 0.095 um from the
-VDD rail, less than the 0.18 um Metal1 space, so nothing can drop onto that
-track in place. KS sits there and is reached by a via at y = 3.27 um whose
-Metal2 pad joins the track from below; that pad comes too near a KZ track
-below it, so in a NOR stage the KS via lies left of the point where the KZ
-track starts. KZ, one step lower, takes its via in place. Tests template-4.10
-to 4.12 hold the rule.
+The platform's power grid drops a via stack onto the rails wherever one of
+its straps crosses them, over any cell. The Metal2 pad of that stack is
+0.29 um high and its Metal3 pad 0.20 um, both centred on the rail, so no
+Metal2 edge may come within 0.355 um of a rail centre and no Metal3 edge
+within 0.31 um. The top Metal2 track, at 3.36 um, breaks that rule: the first
+NOR-stage layouts had KS there, and the routed block put a rail via 0.17 um
+from it (design review, row 19). KS now runs on Metal3 at 2.94 um, between
+the two load lines, and rises to it from the set gate through a Via1 and Via2
+stack. No Metal2 track lower down is free across a NOR stage. KZ keeps
+Metal2 at 2.94 um with its via in place. A Via1 under either K track lands
+clear of the rails' Metal1. Tests template-4.6 and template-4.10 to 4.12 hold
+these rules.
 
 Track wires are 0.21 um wide, so that a via cut is enclosed on both sides,
 and lie on the router's 0.42 um grid. In a ring row the forward track of one

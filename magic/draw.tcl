@@ -8,7 +8,7 @@ namespace eval draw {
     variable via_end 0.045
     variable cell ""
     variable width 0
-    namespace export rect cut polycut via1 wire track label name
+    namespace export rect cut polycut via1 via2 wire track label name
 }
 
 proc draw::box {x1 y1 x2 y2} {
@@ -57,6 +57,18 @@ proc draw::via1 {x y {along x}} {
     rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Via2 centred at x y, its Metal2 and Metal3 pads along x
+proc draw::via2 {x y} {
+    variable via
+    variable via_end
+    set h [expr {$via / 2.0}]
+    set s [expr {$h + 0.005}]
+    set e [expr {$h + $via_end + 0.005}]
+    rect m2 [expr {$x - $e}] [expr {$y - $s}] [expr {$x + $e}] [expr {$y + $s}]
+    rect m3 [expr {$x - $e}] [expr {$y - $s}] [expr {$x + $e}] [expr {$y + $s}]
+    rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
 # Metal wire of the given width, from one point to another on one axis
 proc draw::wire {layer x1 y1 x2 y2 {width 0.16}} {
     set h [expr {$width / 2.0}]
@@ -65,18 +77,19 @@ proc draw::wire {layer x1 y1 x2 y2 {width 0.16}} {
     rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
 }
 
-# Metal2 track piece, centred on a template track, from x1 to x2
-proc draw::track {y x1 x2} {
+# track piece, centred on a template track, from x1 to x2
+proc draw::track {y x1 x2 {layer m2}} {
     set h [expr {$::template::track_width / 2.0}]
-    rect m2 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
 proc draw::label {name layer x1 y1 x2 y2 index class use} {
     box $x1 $y1 $x2 $y2
     ::magic::label $name FreeSans 0.1 0 0 0 c $layer
     port make $index
-    port class $class
-    port use $use
+    # by name: the K pins of a NOR stage share one box on two metals
+    port $name class $class
+    port $name use $use
 }
 
 # net name that is not a port

@@ -9,7 +9,7 @@ namespace eval nor_stage {
     namespace import ::draw::*
     namespace upvar ::template \
         ring_stage_width w row_height h gate_contact_y gap ndiff_bottom n_bottom \
-        track_forward fwd track_reverse rev track_ks ks track_kz kz track_ks_via ks_via
+        track_forward fwd track_reverse rev track_ks ks track_kz kz
 
     # Metal2 lanes between the tracks, inside the cell only
     variable lane_zb 0.84
@@ -148,7 +148,6 @@ proc nor_stage::draw {cell order} {
     variable rev
     variable ks
     variable kz
-    variable ks_via
     variable lane_zb
     variable lane_rb
     variable lane_fb
@@ -192,10 +191,11 @@ proc nor_stage::draw {cell order} {
     set f_end [expr {$f_x + 0.15}]
     set rb_end [expr {$rb_x - 0.15}]
 
-    # KS, through a via below its track
-    wire m1 $mid 3.15 $mid $ks_via
-    via1 $mid $ks_via x
-    rect m1 [expr {$mid - 0.20}] [expr {$ks_via - 0.105}] [expr {$mid + 0.20}] [expr {$ks_via + 0.105}]
+    # KS, up a Via1 and Via2 stack onto its Metal3 track
+    wire m1 $mid 3.15 $mid $ks
+    via1 $mid $ks y
+    via2 $mid $ks
+    rect m2 [expr {$mid - 0.35}] [expr {$ks - 0.105}] [expr {$mid + 0.35}] [expr {$ks + 0.105}]
     set ks_start [expr {$mid - 0.15}]
     name S m1 [expr {$mid - 0.08}] 1.2 [expr {$mid + 0.08}] 1.4
 
@@ -340,13 +340,13 @@ proc nor_stage::draw {cell order} {
     track $fwd $y_start $w
     track $rev 0 $y_end
     track $rev $r_start $w
-    track $ks $ks_start $w
+    track $ks $ks_start $w m3
     track $kz $kz_start $w
     label F m2 0 [expr {$fwd - $t}] $f_end [expr {$fwd + $t}] 1 input signal
     label Y m2 $y_start [expr {$fwd - $t}] $w [expr {$fwd + $t}] 3 output signal
     label Y m2 0 [expr {$rev - $t}] $y_end [expr {$rev + $t}] 3 output signal
     label R m2 $r_start [expr {$rev - $t}] $w [expr {$rev + $t}] 2 input signal
-    label KS m2 [expr {$w - 0.5}] [expr {$ks - $t}] $w [expr {$ks + $t}] 4 inout analog
+    label KS m3 [expr {$w - 0.5}] [expr {$ks - $t}] $w [expr {$ks + $t}] 4 inout analog
     label KZ m2 [expr {$w - 0.5}] [expr {$kz - $t}] $w [expr {$kz + $t}] 5 inout analog
 
     set errors [draw::finish $::magdir $::gdsdir $::lefdir]

@@ -11,9 +11,10 @@ namespace eval template {
         nwell_bottom nwell_top psd_bottom psd_top
         ptap_top ntap_bottom ndiff_bottom ndiff_top pgate_bottom pgate_top
         rstage_transistors kit_um_per_transistor kpin_room ring_stage_width
-        track_forward track_reverse track_ks track_kz handshake_separation
-        track_ks_via via1_landing metal1_space
-        track_vb track_rst track_ldhigh track_ldlow track_width
+        track_forward track_reverse track_kz handshake_separation
+        via1_landing metal1_space
+        track_vb track_rst track_ldhigh track_ks track_ldlow track_width
+        rail_via_metal2 rail_via_metal3
         metal2_width metal2_space metal3_width metal3_space track_pitch
         nwell_to_ndiff nwell_over_pdiff gate_to_tap psd_bloat ptap_psd_overhang psd_to_ngate
         tap_contact_offset tap_contact_pitch
@@ -83,10 +84,9 @@ proc template::found {problems items one many} {
     return $problems
 }
 
-proc template::track_rules {layer names width space problems} {
+proc template::track_rules {layer names width space pad problems} {
     variable track_pitch
     variable track_width
-    variable rail_width
     variable row_height
 
     foreach name $names {
@@ -106,19 +106,18 @@ proc template::track_rules {layer names width space problems} {
         lappend problems "$layer tracks [series $off] are off the [um $track_pitch] routing grid."
     }
 
-    set clearance [expr {$rail_width / 2.0}]
     set near {}
     foreach name $names {
         set low [expr {$y($name) - $track_width / 2.0}]
         set high [expr {$row_height - $y($name) - $track_width / 2.0}]
-        set gap [expr {min($low, $high)}]
-        if {[less $gap $clearance]} {
+        set gap [expr {min($low, $high) - $pad / 2.0}]
+        if {[less $gap $space]} {
             lappend near "$name ([um $gap])"
         }
     }
     set problems [found $problems $near \
-        "$layer track %s comes nearer the cell edge than [um $clearance], half the rail width." \
-        "$layer tracks %s come nearer the cell edge than [um $clearance], half the rail width."]
+        "$layer track %s comes nearer a rail via's pad than the [um $space] $layer space." \
+        "$layer tracks %s come nearer a rail via's pad than the [um $space] $layer space."]
 
     set pitch [expr {$track_width + $space}]
     set close {}
@@ -185,12 +184,13 @@ proc template::problems {} {
     }
 
     # tracks
-    set problems [track_rules Metal2 {forward reverse ks kz} $metal2_width $metal2_space $problems]
-    set problems [track_rules Metal3 {vb rst ldhigh ldlow} $metal3_width $metal3_space $problems]
-    # Via1 landings clear of the rails
+    set problems [track_rules Metal2 {forward reverse kz} $metal2_width $metal2_space $rail_via_metal2 $problems]
+    set problems [track_rules Metal3 {vb rst ldhigh ks ldlow} $metal3_width $metal3_space $rail_via_metal3 $problems]
+
+    # Via1 landings clear of the rails; KS drops a Via1 and Via2 stack onto its track
     set rail_edge [expr {$rail_width / 2.0 + $via1_landing / 2.0}]
     set crowded {}
-    foreach name {forward reverse kz} {
+    foreach name {forward reverse kz ks} {
         set y [set track_$name]
         set gap [expr {min($y, $row_height - $y) - $rail_edge}]
         if {[less $gap $metal1_space]} {
@@ -198,15 +198,8 @@ proc template::problems {} {
         }
     }
     set problems [found $problems $crowded \
-        "A Via1 on Metal2 track %s lands nearer a rail than the [um $metal1_space] Metal1 space." \
-        "Via1s on Metal2 tracks %s land nearer a rail than the [um $metal1_space] Metal1 space."]
-    set gap [expr {$row_height - $track_ks_via - $rail_edge}]
-    if {[less $gap $metal1_space]} {
-        lappend problems "The KS via at [um $track_ks_via] lands [um $gap] from the VDD rail, less than the [um $metal1_space] Metal1 space."
-    }
-    if {[less [expr {$track_ks_via + $via1_landing / 2.0}] [expr {$track_ks - $track_width / 2.0}]]} {
-        lappend problems "The KS via at [um $track_ks_via] does not reach the KS track at [um $track_ks]."
-    }
+        "A Via1 under track %s lands nearer a rail than the [um $metal1_space] Metal1 space." \
+        "Via1s under tracks %s land nearer a rail than the [um $metal1_space] Metal1 space."]
 
     set apart [expr {abs($track_reverse - $track_forward)}]
     if {[less $apart $handshake_separation]} {

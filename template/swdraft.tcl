@@ -60,21 +60,24 @@ namespace eval template {
     variable track_forward  1.26
     variable track_reverse  2.52
     variable track_kz       2.94
-    variable track_ks       3.36
-
-    # A Via1 centred on the top track would put its Metal1 landing within the
-    # Metal1 space of the VDD rail, so KS is reached by a via at ks_via_y, whose
-    # Metal2 pad joins the track from below. KZ passes under that pad too
-    # closely, so in a NOR stage the KZ track starts right of the KS via.
-    variable track_ks_via   3.27
     variable via1_landing   0.21
     variable metal1_space   0.18
 
-    # Metal3 macro tracks, centre y
+    # Metal3 tracks, centre y: the macro's lines, and KS of the NOR stages.
+    # KS left Metal2 when the routed block showed its top track within the
+    # Metal2 space of the grid's rail vias; no lower Metal2 track is free
+    # across a NOR stage.
     variable track_vb       0.84
     variable track_rst      1.68
     variable track_ldhigh   2.52
+    variable track_ks       2.94
     variable track_ldlow    3.36
+
+    # The platform's power grid drops a via stack onto the rails wherever a
+    # strap crosses them, over any cell. pdngen's Via1 and Via2 on a 0.44 um
+    # rail have pads of these heights on Metal2 and Metal3, centred on the rail.
+    variable rail_via_metal2 0.29
+    variable rail_via_metal3 0.20
 
     # track wires, wide enough to enclose a via cut on both sides
     variable track_width    0.21

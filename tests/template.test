@@ -70,13 +70,14 @@ test template-4.2 {a Metal3 track 0.01 um off the routing grid} -body {
 
 test template-4.3 {Metal2 space 0.01 um more than the track pitch allows} -body {
     template_test::problems {set template::metal2_space 0.22}
-} -match one_problem -result {Metal2 track pairs reverse/kz (0.42 um) and ks/kz (0.42 um) are nearer than 0.43 um, *}
+} -match one_problem -result {Metal2 track pair reverse/kz (0.42 um) is nearer than 0.43 um, *}
 
-# The Metal3 tracks sit two grid steps apart, so only a space past 0.63 um
-# brings them too near.
 test template-4.4 {Metal3 space 0.01 um more than the track pitch allows} -body {
-    template_test::problems {set template::metal3_space 0.64}
-} -match one_problem -result {Metal3 track pairs vb/rst (0.84 um), * are nearer than 0.85 um, *}
+    template_test::problems {set template::metal3_space 0.22}
+} -result [list \
+    {Metal3 track ldlow (0.215 um) comes nearer a rail via's pad than the 0.22 um Metal3 space.} \
+    {Metal3 track pairs ldhigh/ks (0.42 um) and ks/ldlow (0.42 um) are nearer than 0.43 um, the track width plus the Metal3 space.} \
+]
 
 test template-4.5 {a Metal2 track moved 0.01 um toward its neighbour} -body {
     template_test::problems {set template::track_kz 2.93}
@@ -85,13 +86,9 @@ test template-4.5 {a Metal2 track moved 0.01 um toward its neighbour} -body {
     {Metal2 track pair reverse/kz (0.41 um) is nearer than 0.42 um, the track width plus the Metal2 space.} \
 ]
 
-test template-4.6 {rails 0.01 um wider than the top tracks allow} -body {
-    template_test::problems {set template::rail_width 0.64}
-} -result [list \
-    {Metal2 track ks (0.315 um) comes nearer the cell edge than 0.32 um, half the rail width.} \
-    {Metal3 track ldlow (0.315 um) comes nearer the cell edge than 0.32 um, half the rail width.} \
-    {The KS via at 3.27 um lands 0.085 um from the VDD rail, less than the 0.18 um Metal1 space.} \
-]
+test template-4.6 {a rail via's Metal2 pad 0.01 um higher than the top Metal2 track allows} -body {
+    template_test::problems {set template::rail_via_metal2 1.06}
+} -match one_problem -result {Metal2 track kz (0.205 um) comes nearer a rail via's pad than the 0.21 um Metal2 space.}
 
 test template-4.7 {a Metal2 minimum width 0.01 um above the track width} -body {
     template_test::problems {set template::metal2_width 0.22}
@@ -105,17 +102,20 @@ test template-4.9 {forward and reverse tracks one grid step nearer than the sepa
     template_test::problems {set template::track_reverse 2.10}
 } -match one_problem -result {The forward and reverse tracks are 0.84 um apart, less than 1.26 um.}
 
-test template-4.10 {the KS via 0.01 um nearer the VDD rail than a Via1 landing allows} -body {
-    template_test::problems {set template::track_ks_via 3.28}
-} -match one_problem -result {The KS via at 3.28 um lands 0.175 um from the VDD rail, less than the 0.18 um Metal1 space.}
+test template-4.10 {a rail via's Metal3 pad 0.01 um higher than the top Metal3 track allows} -body {
+    template_test::problems {set template::rail_via_metal3 0.22}
+} -match one_problem -result {Metal3 track ldlow (0.205 um) comes nearer a rail via's pad than the 0.21 um Metal3 space.}
 
-test template-4.11 {the KS via one grid step below the reach of its track} -body {
-    template_test::problems {set template::track_ks_via 3.04}
-} -match one_problem -result {The KS via at 3.04 um does not reach the KS track at 3.36 um.}
+test template-4.11 {rails 0.01 um wider than the Via1 landings under the K tracks allow} -body {
+    template_test::problems {set template::rail_width 1.12}
+} -match one_problem -result {Via1s under tracks kz (0.175 um) and ks (0.175 um) land nearer a rail than the 0.18 um Metal1 space.}
 
-test template-4.12 {K tracks in the other order, with KZ under the VDD rail} -body {
-    template_test::problems {set template::track_kz 3.36; set template::track_ks 2.94}
-} -match one_problem -result {A Via1 on Metal2 track kz (0.095 um) lands nearer a rail than the 0.18 um Metal1 space.}
+test template-4.12 {KZ on the top Metal2 track, where the first NOR-stage layout had KS} -body {
+    template_test::problems {set template::track_kz 3.36}
+} -result [list \
+    {Metal2 track kz (0.17 um) comes nearer a rail via's pad than the 0.21 um Metal2 space.} \
+    {A Via1 under track kz (0.095 um) lands nearer a rail than the 0.18 um Metal1 space.} \
+]
 
 # device bands
 
