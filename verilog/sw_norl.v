@@ -11,11 +11,11 @@ module sw_norl (F, R, Y, KS, KZ);
     sw_norl_state state (Y, F, R);
 
     // cell_rise and cell_fall of each arc at the ring-neighbour point, slew
-    // 0.0673 ns and load 0.00842 pF, in swdraft_tt (1.2 V, 25 C) from
+    // 0.0671 ns and load 0.00843 pF, in swdraft_tt (1.2 V, 25 C) from
     // lib/tt/swdraft_tt.lib
     specify
-        (F => Y) = (0.245, 0.225);
-        (R => Y) = (0.276, 0.187);
+        (F => Y) = (0.226, 0.221);
+        (R => Y) = (0.271, 0.186);
     endspecify
 endmodule
 `endcelldefine

@@ -11,11 +11,11 @@ module sw_norr (F, R, Y, KS, KZ);
     sw_norr_state state (Y, F, R);
 
     // cell_rise and cell_fall of each arc at the ring-neighbour point, slew
-    // 0.0729 ns and load 0.00991 pF, in swdraft_tt (1.2 V, 25 C) from
+    // 0.0726 ns and load 0.00994 pF, in swdraft_tt (1.2 V, 25 C) from
     // lib/tt/swdraft_tt.lib
     specify
-        (F => Y) = (0.218, 0.222);
-        (R => Y) = (0.316, 0.213);
+        (F => Y) = (0.213, 0.221);
+        (R => Y) = (0.301, 0.208);
     endspecify
 endmodule
 `endcelldefine
