@@ -18,7 +18,7 @@ LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 DRAW := magic/draw.tcl magic/build.tcl template/swdraft.tcl
 CHARACTERISER := char/char.tcl char/deck.tcl char/measure.tcl char/liberty.tcl char/libread.tcl bench/ngspice.tcl
 
-.PHONY: all netlists layout lef extracted liberty verilog lib test check ring17 pending reports clean
+.PHONY: all netlists layout lef extracted liberty verilog lib block block_picture test check ring17 pending reports clean
 
 all: netlists layout
 
@@ -82,6 +82,28 @@ lib: liberty
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 	tclsh char/datasheet.tcl
 
+# routed block through the OpenROAD flow, from the committed LEF and Liberty
+# and the GDS built here; signoff's [routed] section reads the two copies.
+# The flow keeps no track of its hook scripts, so each run starts afresh.
+FLOW_RUN := $(BUILD)/block/results/ihp-sg13g2/sw_block/base
+BLOCK_SOURCES := $(wildcard block/*.v block/*.mk block/*.sdc block/*.tcl)
+
+block: $(BUILD)/block/6_final.gds
+
+$(BUILD)/block/6_final.gds: $(BLOCK_SOURCES) $(LAYOUTS) $(CELLS:%=lef/%.lef) lib/tt/swdraft_tt.lib lib/ss/swdraft_ss.lib
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD flow's folder"; exit 1; }
+	rm -rf $(addprefix $(BUILD)/block/,logs objects reports results 6_final.odb 6_final.gds)
+	@mkdir -p $(BUILD)/block
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath block/config.mk) \
+	    WORK_HOME=$(abspath $(BUILD)/block) > $(BUILD)/block/flow.log 2>&1 \
+	    || { tail -40 $(BUILD)/block/flow.log; exit 1; }
+	cp $(FLOW_RUN)/6_final.odb $(FLOW_RUN)/6_final.gds $(BUILD)/block/
+
+# picture of the routed block for doc/block.rst, committed
+block_picture: $(BUILD)/block/6_final.gds block/picture.py
+	klayout -b -r block/picture.py -rd gds=$< -rd picture=doc/block.png \
+	    -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 # generated report pages, committed
 reports: netlists
 	tclsh bench/channel_length.tcl
@@ -91,7 +113,7 @@ test:
 	tclsh tests/all.tcl
 
 # unit tests first, then signoff whole; each prints its wall time for the CI log
-check: all liberty verilog
+check: all liberty verilog block
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	    echo "=== unit tests: $$(( $$(date +%s) - start )) s wall"; exit $$status
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \

@@ -1,0 +1,37 @@
+export DESIGN_NAME = sw_block
+export PLATFORM    = ihp-sg13g2
+
+BLOCK_HOME := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+SWDRAFT    := $(abspath $(BLOCK_HOME)/..)
+SLICES     := sw_cstage sw_norl sw_norr sw_tapcap
+
+export VERILOG_FILES = $(BLOCK_HOME)/sw_block.v
+export SDC_FILE      = $(BLOCK_HOME)/sw_block.sdc
+
+# slices as hardened cells
+export ADDITIONAL_LEFS = $(SLICES:%=$(SWDRAFT)/lef/%.lef)
+export ADDITIONAL_GDS  = $(SLICES:%=$(SWDRAFT)/build/gds/%.gds)
+export ADDITIONAL_LIBS = $(SWDRAFT)/lib/tt/swdraft_tt.lib
+
+# The platform puts extra Liberty into its corner lists only through these,
+# so ADDITIONAL_LIBS alone would leave the slices out of OpenROAD's timer.
+export ADDITIONAL_TYP_LIBS  = $(SWDRAFT)/lib/tt/swdraft_tt.lib
+export ADDITIONAL_SLOW_LIBS = $(SWDRAFT)/lib/ss/swdraft_ss.lib
+
+# floorplan
+export CORE_UTILIZATION = 22
+export CORE_ASPECT_RATIO = 1
+export TAPCELL_TCL = $(BLOCK_HOME)/tapcell.tcl
+
+# ring nets and observation buffers left as written
+export PRE_FLOORPLAN_TCL = $(BLOCK_HOME)/dont_touch.tcl
+export POST_PDN_TCL      = $(BLOCK_HOME)/dont_touch_cells.tcl
+
+# The observation buffers already drive the pins.
+export DONT_BUFFER_PORTS = 1
+
+# ring-stage padding, for every step that legalises placement
+export PRE_DETAIL_PLACE_TCL              = $(BLOCK_HOME)/padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(BLOCK_HOME)/padding.tcl
+export PRE_CTS_TCL                       = $(BLOCK_HOME)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL              = $(BLOCK_HOME)/padding.tcl
