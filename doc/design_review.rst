@@ -165,19 +165,20 @@ again on the extracted netlists once its part exists.
        the VDD rail, against the 0.18 um Metal1 space. A K node on that track
        could not be brought up to it anywhere in the cell.
      - medium
-     - KS takes the top track and is reached by a via at 3.27 um whose Metal2
-       pad joins the track from below; KZ takes 2.94 um, with its via in
-       place. The KS via lies left of where the KZ track starts.
-     - template rules and tests template-4.10 to 4.12; signoff drc and lvs
-       of sw_norl and sw_norr
+     - KS took the top track through a via at 3.27 um whose Metal2 pad
+       joined the track from below; KZ took 2.94 um, with its via in place.
+       Row 19 later moved KS off that track to Metal3.
+     - template rule and test template-4.11; signoff drc and lvs of sw_norl
+       and sw_norr
    * - 17
      - The review measured one Left NOR gate without layout parasitics at
        48.0 to 49.2 ps over waits of 0.2 to 2 ns, and the plan puts the
        drafting signal at about 0.65 ps a decade of interval. On the
-       extracted sw_norl, where KS carries 2.9 fF of wiring
-       (0.9 fF of it to KZ) and KZ 1.9 fF, the F to S delay grows by 7.6 ps
-       at tt and 26.5 ps at ss over the same waits, because K now decays over
-       the whole range instead of within the first 0.2 ns. The study's lap
+       extracted sw_norl of the first layout, where KS carried 2.9 fF of
+       wiring (0.9 fF of it to KZ) and KZ 1.9 fF, the F to S delay grew by
+       7.6 ps at tt and 26.5 ps at ss over the same waits, because K then
+       decayed over the whole range instead of within the first 0.2 ns; with
+       KS on Metal3 (row 19) it grows by 3.5 and 12.6 ps. The study's lap
        counts and the Anti-Draft control were planned for the smaller signal.
      - medium
      - None in the cells: the wiring is what a ring stage of this width
@@ -202,17 +203,39 @@ again on the extracted netlists once its part exists.
        ring's own intervals come from the ring benches, not from Liberty.
      - arcs check of sw_norl and sw_norr at tt and ss; row
        delay_norl_set_drift
+   * - 19
+     - The platform's power grid drops a Via1 and Via2 stack onto a rail
+       wherever a strap crosses it, over any cell, with a Metal2 pad 0.29 um
+       high centred on the rail. The kit's cells keep Metal2 free, but the KS
+       track of the NOR stages lay at 3.36 um, and in the first routed block
+       the pad came 0.17 um from it, under the 0.21 um Metal2 space (M2.b),
+       at five places where a TopMetal1 strap crossed NOR stages. No NOR
+       stage could sit under a strap in a block with the platform's grid.
+     - high
+     - KS moved to Metal3 at 2.94 um, between the macro's two load lines,
+       rising from the set gate through a Via1 and Via2 stack; KZ keeps
+       Metal2. The template now keeps every Metal2 and Metal3 track the
+       metal space away from the rail vias' pads. The move cut KS's wiring
+       from 2.9 to 1.4 fF, and its coupling to KZ from 0.9 to 0.06 fF, so
+       the NOR stages' figures changed: in the CI run of commit 0f3a6a0 the
+       set drift of sw_norl is 3.5 ps at tt and 12.6 ps at ss, against 7.6
+       and 26.5 ps before (sw_nor datasheet, Measured figures).
+     - signoff routed check (KLayout DRC and LVS of the block); template
+       rules and tests template-4.6, 4.10 and 4.12
 
 Rows 11 to 13 come from the second reading and were found by reasoning; none
 was simulated here, because the parts they concern are not built yet. Row 14
 was found on the delay bench while drawing sw_cstage, rows 15 and 16 by
 Magic's DRC and by reading the kit's rules while drawing the NOR stages, row
-17 on the NOR bench after extraction, and row 18 while characterising.
+17 on the NOR bench after extraction, row 18 while characterising, and row 19
+by signoff's DRC of the routed block.
 
 Checked and found sound in the first review: the handshake table and token
 convention, the forward input arriving last, the Left and Right mechanism,
 S and Z never high together, the .ic start of the release-1 rings, the
 planted faults and their checks, the Charlie tolerance, and room for four
-Metal2 and four Metal3 tracks between the rails. Metal2 is the kit's vertical
-routing layer, so the horizontal handshake tracks work against the router in
-a placed block; the routed block will show how much.
+Metal2 and four Metal3 tracks between the rails. The routed block showed that
+the top Metal2 track is not usable under the platform's power grid (row 19).
+Metal2 is the kit's vertical routing layer, so the horizontal handshake
+tracks work against the router in a placed block; in the routed block the
+router reached every pin and left no violation (doc/block.rst).

@@ -73,8 +73,8 @@ Pins
      - forward: x 7.07 to 13.44; reverse: x 0 to 7.37
    * - KS
      - analog
-     - Metal2, KS track
-     - x 1.83 to 13.44, y 3.255 to 3.465
+     - Metal3, KS track
+     - x 1.83 to 13.44, y 2.835 to 3.045
    * - KZ
      - analog
      - Metal2, KZ track
@@ -191,14 +191,14 @@ keeping pair has long PMOS, and its NMOS stay at 0.13 um.
 Measured figures
 ----------------
 
-All from one run of ``signoff run signoff/swdraft.toml`` at commit f8008b4,
-on the netlists from signoff's extraction, at tt (1.2 V, 25 C) and ss
-(1.08 V, 125 C). bench/nor.sp gives each stage its own F and R, each edge
-shaped by an sg13g2_inv_1, and loads each Y with the F input of a next and the
-R input of a previous stage of the same kind. In each of four cycles R rises,
-F falls one wait later, R falls 1 ns after that and F rises one wait later
-again; the waits are 0.2, 0.5, 1 and 2 ns. The nominal gate delay comes from
-bench/delay.sp in the same run.
+All from the ``signoff run signoff/swdraft.toml`` of the CI run of commit
+0f3a6a0, the first with KS on Metal3, on the netlists from signoff's
+extraction, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C). bench/nor.sp gives
+each stage its own F and R, each edge shaped by an sg13g2_inv_1, and loads
+each Y with the F input of a next and the R input of a previous stage of the
+same kind. In each of four cycles R rises, F falls one wait later, R falls
+1 ns after that and F rises one wait later again; the waits are 0.2, 0.5, 1
+and 2 ns. The nominal gate delay comes from bench/delay.sp in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -210,59 +210,59 @@ bench/delay.sp in the same run.
      - sw_norr ss
      - Row
    * - F falling to Y rising, 2 ns wait
-     - 218.9 ps
-     - 353.8 ps
-     - 193.1 ps
-     - 313.6 ps
+     - 198.9 ps
+     - 322.0 ps
+     - 187.8 ps
+     - 304.0 ps
      - delay_norl_rise, delay_norr_rise
    * - F rising to Y falling, 2 ns wait
-     - 209.8 ps
-     - 337.3 ps
-     - 203.3 ps
-     - 327.6 ps
+     - 206.0 ps
+     - 331.4 ps
+     - 201.6 ps
+     - 324.9 ps
      - delay_norl_fall, delay_norr_fall
    * - rise against fall, worst of the four waits
-     - 4.3 %
-     - 4.8 %
-     - 5.1 %
-     - 4.4 %
+     - 3.9 %
+     - 5.6 %
+     - 7.1 %
+     - 6.7 %
      - delay_norl_match, delay_norr_match (at most 10 %)
    * - mean F to Y delay, in nominal gate delays
-     - 5.29
-     - 5.42
-     - 4.90
-     - 5.03
+     - 5.00
+     - 5.12
+     - 4.81
+     - 4.93
      - (40.5 ps at tt, 63.7 ps at ss)
    * - F to S after waits of 0.2, 0.5, 1 and 2 ns
-     - 59.4, 64.4, 65.9, 67.0 ps
-     - 80.8, 100.6, 104.7, 107.3 ps
-     - 41.8, 41.6, 41.6, 41.6 ps
-     - 69.1, 67.8, 67.6, 67.5 ps
+     - 55.4, 57.6, 58.3, 58.9 ps
+     - 82.2, 91.5, 93.5, 94.9 ps
+     - 44.1, 44.0, 44.0, 44.0 ps
+     - 72.2, 71.4, 71.3, 71.3 ps
      - delay_norl_set_drift, delay_norr_set_drift (2 ns less 0.2 ns)
    * - F to Z after the same waits
-     - 85.1, 85.7, 86.2, 86.7 ps
-     - 137.6, 137.4, 138.5, 139.5 ps
-     - 78.9, 78.3, 78.3, 78.3 ps
-     - 132.7, 126.6, 126.5, 126.5 ps
+     - 83.9, 84.3, 84.7, 85.1 ps
+     - 136.2, 135.4, 136.3, 137.0 ps
+     - 79.5, 78.8, 78.8, 78.8 ps
+     - 133.5, 127.5, 127.4, 127.4 ps
      - delay_norl_reset_drift, delay_norr_reset_drift
    * - KS at the end of the waits
-     - 626, 511, 470, 441 mV
-     - 745, 519, 460, 421 mV
-     - 1186, 1187, 1187, 1188 mV
-     - 1033, 1068, 1068, 1069 mV
+     - 569, 478, 443, 416 mV
+     - 678, 479, 428, 392 mV
+     - 1183, 1183, 1183, 1183 mV
+     - 1055, 1065, 1065, 1065 mV
      - printed by the bench
    * - KZ at the end of the waits
-     - 533, 483, 454, 429 mV
-     - 529, 467, 431, 400 mV
-     - 1202, 1206, 1206, 1206 mV
-     - 1076, 1085, 1086, 1086 mV
+     - 512, 467, 440, 415 mV
+     - 506, 448, 415, 385 mV
+     - 1204, 1204, 1204, 1204 mV
+     - 1083, 1084, 1084, 1084 mV
      - printed by the bench
 
-In sw_norl the F to S delay grows by 7.6 ps at tt and 26.5 ps at ss from the
+In sw_norl the F to S delay grows by 3.5 ps at tt and 12.6 ps at ss from the
 0.2 ns to the 2 ns wait, as KS decays; in sw_norr it does not grow. The F to Z
-delay of sw_norl grows less, 1.6 and 1.8 ps. At ss the reset of sw_norr is
+delay of sw_norl grows less, 1.2 and 0.9 ps. At ss the reset of sw_norr is
 6 ps slower after the 0.2 ns wait than after the longer ones, and its KS
-reads 1033 mV there: in the Right order each gate's K decays during the other
+reads 1055 mV there: in the Right order each gate's K decays during the other
 gate's wait, and 0.2 ns is not quite enough at ss to recharge it. In a ring of
 17 stages with three tokens the reverse input leads by about 11/3 forward
 delays, some 0.75 ns at tt and 1.2 ns at ss, past that range.
@@ -270,13 +270,20 @@ delays, some 0.75 ns at tt and 1.2 ns at ss, past that range.
 The schematic netlists, which carry no junction or wiring capacitance, give a
 far smaller effect: the F to S delay of sw_norl grows by 0.8 ps at tt and
 2.2 ps at ss over the same waits, and the stage delays are about 30 % shorter
-(doc/reports/nor_stage.rst). After extraction the K nodes carry wiring: KS
-2.9 fF, 0.9 fF of it to KZ, where the two tracks run side by side, and KZ 1.9
-to 2.1 fF. With that capacitance K decays over the whole range of waits
-instead of within the first 0.2 ns, so the extracted cells show the delay
-change the study looks for. In every wait one of the two K nodes is held at
-VDD by its upper PMOS and only the other can decay, so the coupling between
-them only adds to their capacitance.
+(doc/reports/nor_stage.rst). After extraction the K nodes carry wiring: in
+sw_norl KS 1.4 fF and KZ 1.2 fF, 0.06 fF of it between them, and in sw_norr
+1.4 fF each (signoff extract at commit a64b6f8). With that capacitance K
+decays over the whole range of waits instead of within the first 0.2 ns, so
+the extracted cells show the delay change the study looks for. In every wait
+one of the two K nodes is held at VDD by its upper PMOS and only the other
+can decay, so the coupling between them only adds to their capacitance.
+
+The first layout ran KS on Metal2 beside KZ, where it carried 2.9 fF, 0.9 fF
+of it to KZ, and KZ 1.9 to 2.1 fF. In the run of commit f8008b4 on that
+layout the F to S delay of sw_norl grew by 7.6 ps at tt and 26.5 ps at ss
+over the waits. KS left that track because the power grid's rail vias came
+too near it in the routed block (design review, row 19), and the set drift
+roughly halved with its capacitance.
 
 Timing and power
 ----------------
@@ -328,7 +335,7 @@ between the tracks (y = 2.10, 1.68, 0.84 and 2.94 um), inside the cell only.
 In the set gate each input's poly contact lies outside its own column, F's
 under the forward track and rb's under its lane, each with a Via1 stacked on
 it; in the reset gate the inputs reach their columns by poly in the gap
-between the strips. Swapping the order moves only those contacts. KS takes the
-top Metal2 track through a via 0.09 um below it, left of where the KZ track
-starts (doc/template.rst, Tracks). Every PMOS gate lies in the template's
+between the strips. Swapping the order moves only those contacts. KS rises
+from the set gate through a Via1 and Via2 stack to its Metal3 track, which
+runs above the KZ track (doc/template.rst, Tracks). Every PMOS gate lies in the template's
 p-gate band, so the pSD band is exactly the kit's.

@@ -11,21 +11,22 @@ in this project's terms.
 
 | Cell | What it is | Width | State |
 |---|---|---|---|
-| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | drawn and characterised, signed off for the drawn and model checks |
-| sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | drawn and characterised, signed off for the drawn and model checks |
-| sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | drawn and characterised, signed off for the drawn and model checks |
-| sw_tapcap | tap and end cap | 0.96 um | drawn, signed off for the drawn checks; area only in Liberty |
+| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | drawn, characterised and routed in the block; signed off for the drawn and model checks |
+| sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | drawn, characterised and routed in the block; signed off for the drawn and model checks |
+| sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | drawn, characterised and routed in the block; signed off for the drawn and model checks |
+| sw_tapcap | tap and end cap | 0.96 um | drawn, and the block's end cap; signed off for the drawn checks; area only in Liberty |
 
 Everything else the plan names is listed in signoff/pending until it is built.
 Datasheets are in doc/cells. Liberty for the specification's corners is in
 lib/tt and lib/ss, on the kit's grid and in its units, and the Verilog models
-in verilog/ carry the typical corner's delays.
+in verilog/ carry the typical corner's delays. doc/block.rst describes the
+routed block, sw_block, in which the stages share rows with the kit's cells.
 
 ## Tools
 
 The build needs the IHP SG13G2 kit under $PDK_ROOT, xschem, Magic, netgen,
-ngspice, KLayout, tclsh with tcllib, and `signoff`, the project's sign-off
-command. signoff judges what the build made and builds nothing; its last line
+ngspice, KLayout, tclsh with tcllib, the OpenROAD flow under $FLOW_HOME with
+openroad and yosys, and `signoff`, the project's sign-off command. signoff judges what the build made and builds nothing; its last line
 is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything still failing is on the pending list, signoff/pending.
 
@@ -41,6 +42,10 @@ installs what is missing. `make test` runs the unit tests alone, `make lef`
 copies freshly written LEF into lef/ for commit, and `make reports` rewrites
 the generated pages in doc/reports from their benches.
 
+`make block` runs the OpenROAD flow on the routed block into build/block,
+where signoff's routed check reads it, and `make block_picture` renders the
+picture in doc/block.png from it.
+
 `make lib` regenerates the Liberty: it extracts the cells with signoff
 extract, characterises them with char/char.tcl into build/lib, copies the
 result into lib/, writes the Verilog models from lib/tt into verilog/, and
@@ -48,20 +53,21 @@ rewrites the timing tables of the datasheets in doc/cells/timing. Commit all
 three after it. `make liberty` does the first two steps only; CI runs it and
 signoff's rebuilt check compares build/lib with lib/.
 
-## Characterisation time
+## CI time
 
 char/char.tcl runs one ngspice process a core (`nproc`), each on its own run
 folder and one slew of the grid, and prints its CPU and wall time by corner.
-In the CI run of commit 013f333 on a clean clone, limited to two cores by
-taskset, sw_cstage, sw_norl and sw_norr took:
+`.ci/run` prints the wall time of each step. In the CI run of commit 0f3a6a0
+on a clean clone, limited to two cores by taskset:
 
-| Corner | ngspice runs | CPU | Wall |
-|---|---|---|---|
-| tt | 24 | 275 s | 141 s |
-| ss | 24 | 266 s | 138 s |
-
-With the extraction before it, the characterisation step of that CI run took
-282 s of its 7 min 29 s.
+| Step | Wall | CPU |
+|---|---|---|
+| install and build | 4 s | |
+| characterisation, with extraction | 345 s | tt 318 s in 24 ngspice runs (164 s wall), ss 335 s in 24 (177 s wall) |
+| routed block, the OpenROAD flow | 66 s | |
+| unit tests | 67 s | |
+| signoff run | 127 s | |
+| end to end | 10 min 9 s | 17 min 35 s |
 
 ## Layout of the repository
 
@@ -71,6 +77,7 @@ With the extraction before it, the characterisation step of that CI run took
 | xschem/ | schematics and symbols, the source of truth |
 | magic/ | one layout script per slice, and the drawing helpers |
 | bench/ | benches and their Tcl drivers |
+| block/ | the routed block: Verilog, flow configuration, constraints and hooks |
 | char/ | the characteriser, the Liberty reader and the Verilog and datasheet writers |
 | tools/ | cross-check helpers |
 | lef/, lib/, verilog/ | committed views, rebuilt and compared in CI |
