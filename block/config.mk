@@ -18,7 +18,8 @@ export ADDITIONAL_LIBS = $(SWDRAFT)/lib/tt/swdraft_tt.lib
 export ADDITIONAL_TYP_LIBS  = $(SWDRAFT)/lib/tt/swdraft_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(SWDRAFT)/lib/ss/swdraft_ss.lib
 
-# floorplan
+# The platform's power straps need a core more than 53.6 um across; at 22 %
+# the core is 59 um.
 export CORE_UTILIZATION = 22
 export CORE_ASPECT_RATIO = 1
 export TAPCELL_TCL = $(BLOCK_HOME)/tapcell.tcl
