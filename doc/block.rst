@@ -88,13 +88,13 @@ The slices tie their own wells, so sw_tapcap appears only as the end cap.
 
 No step needed a clock, virtual or real. The clock-tree step reports that it
 finds no clock net and goes on, and timing repair finds no path to repair.
-OpenSTA sees each ring as a combinational loop and breaks it; the block's
-timing is not judged.
+OpenSTA finds 30 combinational loops in the rings and breaks them; the
+block's timing is not judged.
 
 The platform's power grid puts a TopMetal1 and TopMetal2 ring around the core
 and straps 75.6 um apart, 13.6 um in from its edge, and refuses a core too
-small for them. With the cells at 22 % of the core the core is just large
-enough. The flow fills the rows with the kit's fill and decap cells, since
+small for them: pdngen needs more than 53.6 um each way. block/config.mk asks
+for 22 % utilisation, which gives a core 59 um across. The flow fills the rows with the kit's fill and decap cells, since
 sw_fill is not drawn yet.
 
 Results
