@@ -40,32 +40,35 @@ proc draw::polycut {x y {along x}} {
     cut pc $x $y $along
 }
 
+# metal pad around a via cut at x y, stretched along one axis
+proc draw::pad {layer x y along} {
+    variable via
+    variable via_end
+    set s [expr {$via / 2.0 + 0.005}]
+    set e [expr {$via / 2.0 + $via_end + 0.005}]
+    if {$along eq "x"} {
+        rect $layer [expr {$x - $e}] [expr {$y - $s}] [expr {$x + $e}] [expr {$y + $s}]
+    } else {
+        rect $layer [expr {$x - $s}] [expr {$y - $e}] [expr {$x + $s}] [expr {$y + $e}]
+    }
+}
+
 # Via1 centred at x y. The Metal1 pad runs along the given axis; the Metal2
 # pad always runs along x, the direction of the template tracks.
 proc draw::via1 {x y {along x}} {
     variable via
-    variable via_end
     set h [expr {$via / 2.0}]
-    set s [expr {$h + 0.005}]
-    set e [expr {$h + $via_end + 0.005}]
-    if {$along eq "x"} {
-        rect m1 [expr {$x - $e}] [expr {$y - $s}] [expr {$x + $e}] [expr {$y + $s}]
-    } else {
-        rect m1 [expr {$x - $s}] [expr {$y - $e}] [expr {$x + $s}] [expr {$y + $e}]
-    }
-    rect m2 [expr {$x - $e}] [expr {$y - $s}] [expr {$x + $e}] [expr {$y + $s}]
+    pad m1 $x $y $along
+    pad m2 $x $y x
     rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # Via2 centred at x y, its Metal2 and Metal3 pads along x
 proc draw::via2 {x y} {
     variable via
-    variable via_end
     set h [expr {$via / 2.0}]
-    set s [expr {$h + 0.005}]
-    set e [expr {$h + $via_end + 0.005}]
-    rect m2 [expr {$x - $e}] [expr {$y - $s}] [expr {$x + $e}] [expr {$y + $s}]
-    rect m3 [expr {$x - $e}] [expr {$y - $s}] [expr {$x + $e}] [expr {$y + $s}]
+    pad m2 $x $y x
+    pad m3 $x $y x
     rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 

@@ -196,7 +196,7 @@ proc nor_stage::draw {cell order} {
     via1 $mid $ks y
     via2 $mid $ks
     # Metal2 between the two vias stretched to its 0.144 um2 minimum area
-    rect m2 [expr {$mid - 0.35}] [expr {$ks - 0.105}] [expr {$mid + 0.35}] [expr {$ks + 0.105}]
+    track $ks [expr {$mid - 0.35}] [expr {$mid + 0.35}]
     set ks_start [expr {$mid - 0.15}]
     name S m1 [expr {$mid - 0.08}] 1.2 [expr {$mid + 0.08}] 1.4
 
