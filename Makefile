@@ -82,15 +82,16 @@ lib: liberty
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 	tclsh char/datasheet.tcl
 
-# routed block through the OpenROAD flow, from the committed LEF and Liberty
-# and the GDS built here; signoff's [routed] section reads the two copies.
+# routed block through the OpenROAD flow, from the committed LEF and typical
+# Liberty and the GDS built here; signoff's [routed] section reads the two
+# copies.
 # The flow keeps no track of its hook scripts, so each run starts afresh.
 FLOW_RUN := $(BUILD)/block/results/ihp-sg13g2/sw_block/base
 BLOCK_SOURCES := $(wildcard block/*.v block/*.mk block/*.sdc block/*.tcl)
 
 block: $(BUILD)/block/6_final.gds
 
-$(BUILD)/block/6_final.gds: $(BLOCK_SOURCES) $(LAYOUTS) $(CELLS:%=lef/%.lef) lib/tt/swdraft_tt.lib lib/ss/swdraft_ss.lib
+$(BUILD)/block/6_final.gds: $(BLOCK_SOURCES) $(LAYOUTS) $(CELLS:%=lef/%.lef) lib/tt/swdraft_tt.lib
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD flow's folder"; exit 1; }
 	rm -rf $(addprefix $(BUILD)/block/,logs objects reports results 6_final.odb 6_final.gds)
 	@mkdir -p $(BUILD)/block

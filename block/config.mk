@@ -13,10 +13,9 @@ export ADDITIONAL_LEFS = $(SLICES:%=$(SWDRAFT)/lef/%.lef)
 export ADDITIONAL_GDS  = $(SLICES:%=$(SWDRAFT)/build/gds/%.gds)
 export ADDITIONAL_LIBS = $(SWDRAFT)/lib/tt/swdraft_tt.lib
 
-# The platform puts extra Liberty into its corner lists only through these,
-# so ADDITIONAL_LIBS alone would leave the slices out of OpenROAD's timer.
-export ADDITIONAL_TYP_LIBS  = $(SWDRAFT)/lib/tt/swdraft_tt.lib
-export ADDITIONAL_SLOW_LIBS = $(SWDRAFT)/lib/ss/swdraft_ss.lib
+# The platform builds OpenROAD's Liberty list from its typical corner, which
+# takes extra files only through this; ADDITIONAL_LIBS alone serves synthesis.
+export ADDITIONAL_TYP_LIBS = $(SWDRAFT)/lib/tt/swdraft_tt.lib
 
 # The platform's power straps need a core more than 53.6 um across; at 22 %
 # the core is 59 um.

@@ -42,10 +42,10 @@ platform into build/block, starting afresh each time, and copies
 6_final.odb and 6_final.gds to build/block, where the [routed] section of
 signoff/swdraft.toml reads them. The slices enter the flow as hardened cells:
 the committed LEF in lef/, the GDS that the build has just written in
-build/gds, and the committed Liberty of both corners. The platform adds extra
-Liberty to its corner lists only through ADDITIONAL_TYP_LIBS and
-ADDITIONAL_SLOW_LIBS, so block/config.mk sets those as well as
-ADDITIONAL_LIBS. Nothing the flow writes is committed.
+build/gds, and the committed typical Liberty. The platform builds OpenROAD's
+Liberty list from its typical corner, which takes extra files only through
+ADDITIONAL_TYP_LIBS, so block/config.mk sets that as well as ADDITIONAL_LIBS,
+which synthesis reads. Nothing the flow writes is committed.
 
 .. list-table::
    :header-rows: 1
