@@ -8,19 +8,21 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 CELLS := sw_cstage sw_norl sw_norr sw_tapcap
+RINGS := sw_ring17c sw_ring17l sw_ring17r
 BUILD := build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swdraft.toml
 
-NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice) $(RINGS:%=$(BUILD)/xschem/%.spice)
+LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds) $(RINGS:%=$(BUILD)/gds/%.gds)
+SCHEMATICS := $(RINGS:%=$(BUILD)/schematics/%.sch) $(RINGS:%=$(BUILD)/schematics/%.sym)
 DRAW := magic/draw.tcl magic/build.tcl template/swdraft.tcl
 CHARACTERISER := char/char.tcl char/deck.tcl char/measure.tcl char/liberty.tcl char/libread.tcl bench/ngspice.tcl
 
-.PHONY: all netlists layout lef extracted liberty verilog lib block block_picture test check ring17 pending reports clean
+.PHONY: all netlists layout schematics lef extracted extracted_rings liberty verilog lib block block_picture test check ring17 study pending reports clean
 
-all: netlists layout
+all: netlists layout schematics
 
 netlists: $(NETLISTS)
 
@@ -31,13 +33,26 @@ layout: $(LAYOUTS)
 # in memory so that runs started together do not clash. lvs_netlist makes the top
 # cell a .subckt, but it also turns the kit's transistors into M cards, so each one
 # in the schematics overrides lvs_format to keep the X card that ngspice needs.
+# The rings find their stage symbols in xschem/ through the library path.
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	@rm -f $@
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
 	    -o $(abspath $(BUILD)/xschem) -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1 \
 	    || { cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
+$(BUILD)/xschem/sw_ring17c.spice: xschem/sw_cstage.sch xschem/sw_cstage.sym
+$(BUILD)/xschem/sw_ring17l.spice: xschem/sw_norl.sch xschem/sw_norl.sym
+$(BUILD)/xschem/sw_ring17r.spice: xschem/sw_norr.sch xschem/sw_norr.sym
+
+# ring schematics, written afresh for signoff's rebuilt check against xschem/
+schematics: $(SCHEMATICS)
+
+$(SCHEMATICS) &: xschem/ring.tcl
+	tclsh xschem/ring.tcl $(BUILD)/schematics
 
 # layout, GDS and LEF from the Magic scripts
 $(BUILD)/gds/%.gds: magic/%.tcl $(DRAW)
@@ -47,16 +62,30 @@ $(BUILD)/gds/%.gds: magic/%.tcl $(DRAW)
 
 $(BUILD)/gds/sw_norl.gds $(BUILD)/gds/sw_norr.gds: magic/nor_stage.tcl
 
+# rings, tiled from the stage and end-cap GDS as built
+$(RINGS:%=$(BUILD)/gds/%.gds): magic/tile.tcl $(BUILD)/gds/sw_tapcap.gds
+$(BUILD)/gds/sw_ring17c.gds: $(BUILD)/gds/sw_cstage.gds
+$(BUILD)/gds/sw_ring17l.gds: $(BUILD)/gds/sw_norl.gds
+$(BUILD)/gds/sw_ring17r.gds: $(BUILD)/gds/sw_norr.gds
+
 # committed LEF, taken from a fresh build; signoff's rebuilt check compares them
 lef: layout
-	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(RINGS:%=$(BUILD)/lef/%.lef) lef/
 
 # netlists with parasitics, the ones signoff's own checks simulate
 extracted: $(BUILD)/extracted/stamp
 
-$(BUILD)/extracted/stamp: $(LAYOUTS) $(NETLISTS)
+$(BUILD)/extracted/stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/xschem/%.spice)
 	@mkdir -p $(BUILD)/extracted
 	signoff extract $(CONFIG) $(CELLS) > $(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
+	@touch $@
+
+# the rings and the kit inverter, for ring benches run outside signoff
+extracted_rings: $(BUILD)/extracted/rings.stamp
+
+$(BUILD)/extracted/rings.stamp: $(BUILD)/extracted/stamp $(RINGS:%=$(BUILD)/gds/%.gds) $(RINGS:%=$(BUILD)/xschem/%.spice)
+	signoff extract $(CONFIG) $(RINGS) sg13g2_inv_1 > $(BUILD)/extract_rings.log 2>&1 \
+	    || { cat $(BUILD)/extract_rings.log; exit 1; }
 	@touch $@
 
 # Liberty at every corner of the specification, from the extracted netlists;
@@ -120,9 +149,16 @@ check: all liberty verilog block
 	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
 	    echo "=== signoff run: $$(( $$(date +%s) - start )) s wall"; exit $$status
 
-ring17: all
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# the rings at tt for ten laps, their intervals side by side, and what is
+# not built yet
+ring17: all extracted_rings
+	@status=0; tclsh bench/study.tcl -laps 10 -corners tt || status=$$?; \
 	    $(MAKE) --no-print-directory pending; exit $$status
+
+# the long study, outside CI: 400 laps of each ring at every corner, and the
+# page doc/reports/rings.rst with its plots
+study: extracted_rings
+	tclsh bench/study.tcl -report
 
 pending:
 	@echo "signoff/pending:"

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-draw::start sw_tapcap [expr {2 * $::template::site_width}] 1 2
+draw::start sw_tapcap [expr {$::template::tapcap_sites * $::template::site_width}] 1 2
 property LEFclass "CORE WELLTAP"
 
 set errors [draw::finish $::magdir $::gdsdir $::lefdir]

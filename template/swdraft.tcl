@@ -32,6 +32,7 @@ namespace eval template {
     # cells; sw_tapcap only closes the wells at row ends.
     variable tap_contact_offset 0.16
     variable tap_contact_pitch  0.48
+    variable tapcap_sites       2
 
     # device bands: no gate may leave them, so that the implant band above
     # stays exactly the kit's. n gates keep the kit's pSD space from the pSD
