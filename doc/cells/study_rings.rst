@@ -1,0 +1,158 @@
+sw_ring17c, sw_ring17l and sw_ring17r
+=====================================
+
+Study rings of the first release: 17 ring stages of one kind closed into a
+ring, sw_cstage in sw_ring17c, sw_norl in sw_ring17l and sw_norr in
+sw_ring17r. Stage i takes F from stage i-1 and R from stage i+1, so the ring
+holds an odd number of tokens with no twisted link; the benches start it with
+three. The rings have no reset: a bench places the tokens with .ic. They are
+blocks, not row cells, and exist to measure how the intervals between tokens
+develop over many laps. doc/reports/rings.rst gives the study.
+
+Function
+--------
+
+None at the pins but the observation output: once started, the ring runs
+free, and Y0 shows stage 0's output, unbuffered. Every stage inverts, so each
+token passes stage 0 on a rising edge in one lap and a falling edge in the
+next.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Place (um, cell coordinates)
+   * - Y0
+     - output
+     - Metal3
+     - x -1.20 to -0.415, y 3.675 to 3.885, on the left edge
+   * - VDD
+     - power
+     - Metal1
+     - middle rail, 0.44 wide, centred on y 3.78, x -0.96 to 121.92
+   * - VSS
+     - ground
+     - Metal1
+     - two rails, 0.44 wide, centred on y 0 and 7.56, x -0.96 to 121.92
+
+The two VSS rails are joined inside the block, by a Metal3 wire at the right
+end, so either may be fed. Y0 is stage 0's net itself: any load on it slows
+stage 0, and a probe should be a small one, such as an sg13g2_buf_1.
+
+Size
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - LEF size
+     - Rows
+     - Area
+     - Of it in stages
+   * - 123.36 x 8.12 um
+     - 2, of 9 and 8 stages
+     - 986.88 um2
+     - 863.6 um2, 87.5 %
+
+The LEF size takes in the wells' overhang at the ends and the rails' half
+width above and below; the area is signoff's lvs figure, the same for all
+three rings. The rest is the two end caps of each row and the half-stage
+gaps at the ends of the shorter row, through which the turns run.
+
+Layout
+------
+
+magic/tile.tcl tiles each ring from the template and from the stage's and
+sw_tapcap's GDS as built, which it copies unchanged:
+
+- Row 1 holds stages 0 to 8 from left to right. Row 2 is turned by 180
+  degrees about the shared VDD rail, so its stages 9 to 16 run from right to
+  left, and abutment still joins each Y to the next F and the previous R.
+- Row 2 is centred under row 1, half a stage in from each end, so that the
+  two turns are equally long. Each row starts and ends with sw_tapcap.
+- Each turn runs on the row's Metal2 tracks out past the end of row 1 and
+  climbs on Metal2 over the end cap, the forward link outside the reverse
+  one, both one Metal2 space clear of the last stage, whose K pins end on its
+  edge.
+- Y0 rises from the left turn's reverse link to Metal3 at the VDD rail's
+  height and runs to the left edge.
+
+Every link but the four turns is an abutment, so the turns carry more wiring.
+Total wiring capacitance on each Y net, summed from ``signoff extract
+signoff/swdraft.toml`` at commit 5d6435c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Other 13 nets (fF)
+     - Y0 (fF)
+     - Y8 (fF)
+     - Y9 (fF)
+     - Y16 (fF)
+   * - sw_ring17c
+     - 4.68
+     - 6.01
+     - 6.48
+     - 5.82
+     - 6.37
+   * - sw_ring17l
+     - 8.21
+     - 9.63
+     - 10.02
+     - 9.74
+     - 9.90
+   * - sw_ring17r
+     - 9.33
+     - 10.75
+     - 11.14
+     - 10.82
+     - 11.02
+
+Y0 carries the observation wire as well. The turns fix where along the ring
+the stages are slower, which sets the intervals' starting values a little
+apart; being the same for every token and every lap, they cause no drift.
+
+Views and sign-off
+------------------
+
+Each ring is a [[cell]] with row = false in signoff/swdraft.toml, signed off
+for drc, lvs, pex and lef. The xschem schematics, 17 instances of the stage
+symbol tied by net labels, are written by xschem/ring.tcl, and signoff's
+rebuilt check keeps the committed copies equal to a fresh run. LVS compares
+the tiled layout with the netlist that xschem writes from them. The LEF class
+is BLOCK, with the three pins above and the rest of the metal under
+obstructions.
+
+A free-running ring has no static logic, so there is no Liberty or Verilog
+view; the ring benches stand in for signoff's logic check (the bench and
+reason keys of each [[cell]]).
+
+Benches
+-------
+
+bench/ring.tcl runs as the benches ring_c, ring_l and ring_r, at tt and ss,
+on signoff's extraction of the ring:
+
+1. It runs bench/delay.sp for the nominal gate delay of the corner.
+2. It places three tokens at stages 0, 6 and 12 with .ic on each stage's Y
+   and yb, saves only the Y nodes, and runs ngspice with a 10 ps print step
+   until stage 0 has seen 3 (laps + 1) edges, which leaves every token at
+   least the asked laps; the run length is counted in laps, never set as a
+   time. Ten laps in CI.
+3. tools/ring_intervals.tcl reads the raw file, follows every token through
+   every stage, and gives the intervals at stage 0 per lap pair, the spread
+   of the first and last pair, the drift, the alternation, the token count
+   and the laps done by every token. tools/ring_xcheck.py reads stage 0 from
+   the same file with numpy for the locked row ring_*_xcheck.
+
+The locked rows ring_*_tokens, ring_*_laps and ring_*_xcheck are binding; the
+spread, drift, alternation and lap time are study rows, printed only.
+``make ring17`` runs the three rings at tt for ten laps and prints their
+figures side by side; ``make study`` runs 400 laps at both corners and
+rewrites doc/reports/rings.rst.

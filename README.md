@@ -15,9 +15,11 @@ in this project's terms.
 | sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | drawn, characterised and routed in the block; signed off for the drawn and model checks |
 | sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | drawn, characterised and routed in the block; signed off for the drawn and model checks |
 | sw_tapcap | tap and end cap | 0.96 um | drawn, and the block's end cap; signed off for the drawn checks; area only in Liberty |
+| sw_ring17c, sw_ring17l, sw_ring17r | study rings of 17 sw_cstage, sw_norl or sw_norr, folded into rows of 9 and 8; blocks with pins Y0, VDD and VSS | 123.36 um, two rows | tiled by magic/tile.tcl; signed off for drc, lvs, pex and lef; their ring benches pass at tt and ss |
 
 Everything else the plan names is listed in signoff/pending until it is built.
-Datasheets are in doc/cells. Liberty for the specification's corners is in
+Datasheets are in doc/cells; doc/cells/study_rings.rst describes the three
+rings, and doc/reports/rings.rst gives the 400-lap study of their intervals. Liberty for the specification's corners is in
 lib/tt and lib/ss, on the kit's grid and in its units, and the Verilog models
 in verilog/ carry the typical corner's delays. doc/block.rst describes the
 routed block, sw_block, in which the stages share rows with the kit's cells.
@@ -34,11 +36,16 @@ that everything still failing is on the pending list, signoff/pending.
 
 On a fresh machine, from the repository root:
 
-    make ring17     # build every slice that exists, run signoff, print the pending list
+    make ring17     # build every slice and ring, run the rings at tt, print their intervals and the pending list
     make check      # unit tests, then signoff run signoff/swdraft.toml
 
-`make check` is the test command; CI runs it through `.ci/run`, which first
-installs what is missing. `make test` runs the unit tests alone, `make lef`
+`make ring17` needs no earlier step: it builds the slices and the three study
+rings, extracts the rings with `signoff extract`, runs each ring for ten laps
+at tt with bench/ring.tcl and prints their intervals, lap times and drift side
+by side, then the pending list. `make check` is the test command; CI runs it
+through `.ci/run`, which first installs what is missing. `make study` runs the
+400-lap study of the rings at both corners outside CI (about an hour on six
+cores) and rewrites doc/reports/rings.rst and its plots. `make test` runs the unit tests alone, `make lef`
 copies freshly written LEF into lef/ for commit, and `make reports` rewrites
 the generated pages in doc/reports from their benches.
 
@@ -75,11 +82,11 @@ on a clean clone, limited to two cores by taskset:
 |---|---|
 | template/ | the slice template, and its check |
 | xschem/ | schematics and symbols, the source of truth |
-| magic/ | one layout script per slice, and the drawing helpers |
+| magic/ | one layout script per slice and ring, the drawing helpers and the tiler |
 | bench/ | benches and their Tcl drivers |
 | block/ | the routed block: Verilog, flow configuration, constraints and hooks |
 | char/ | the characteriser, the Liberty reader and the Verilog and datasheet writers |
-| tools/ | cross-check helpers |
+| tools/ | the ring interval extractor (Tcl) and the numpy cross-checks |
 | lef/, lib/, verilog/ | committed views, rebuilt and compared in CI |
 | signoff/ | swdraft.limits.toml (the locked specification), swdraft.toml, pending |
 | tests/ | tcltest files, cases/ (written here), fixtures/ (taken from elsewhere), faults/ |
