@@ -64,7 +64,8 @@ again on the extracted netlists once its part exists.
        Rise and fall from F to Y match within 10 %.
      - rows delay_norl_match and delay_norr_match on the extracted stages
        (bench/nor.sp), the schematic page doc/reports/nor_stage.rst; Liberty
-       arcs and the ring_l lap time (not built)
+       arcs; the ring_l lap time, 3.82 ns at tt and 6.18 ns at ss (study row
+       ring_l_lap, CI run of commit fd6b930)
    * - 6
      - With an odd token count and inverting stages, each token's edge at a
        stage flips every lap, so single-lap intervals alternate by the rise
@@ -74,7 +75,10 @@ again on the extracted netlists once its part exists.
        pairs, and the alternation is its own figure. Rise and fall delays are
        matched: sw_cstage, sw_norl and sw_norr are sized for it.
      - rows delay_cstage_match, delay_norl_match and delay_norr_match (own
-       rows, signoff/swdraft.toml); ring benches (not built)
+       rows, signoff/swdraft.toml); the ring benches ring_c, ring_l and
+       ring_r, whose study rows ring_*_alternation read 0.28, 0.76 and
+       0.98 gate delays at tt in the CI run of commit fd6b930, against drifts
+       of 0.23, 0.18 and -0.07 gate delays a lap
    * - 7
      - CI time: with measured simulation speed and lap times, 40 laps of
        every ring and setting take 36 to 68 wall minutes on two cores before
@@ -82,7 +86,8 @@ again on the extracted netlists once its part exists.
      - high
      - CI runs 10 laps, the macro's No-Draft and Anti-Draft at tt only, and
        saves only Y. The 400-lap study runs outside CI.
-     - wall time of each step in the CI log
+     - wall time of each step in the CI log; CPU a lap of each ring from a
+       two-lap run in the README's budget table
    * - 8
      - sw_rstage Liberty with arcs from F and R only misses arcs that switch
        Y: RST rising with LD different from Y, LD changing under RST, and RST
@@ -97,7 +102,8 @@ again on the extracted netlists once its part exists.
      - medium
      - The study also starts from a bunched load (tokens at stages 0, 2 and
        4) and makes one run where VB steps from Draft to Anti-Draft halfway.
-     - make study report (not written)
+     - make study (doc/reports/rings.rst runs the three study rings; the
+       macro's runs are not in it yet, as sw_ring17 is not built)
    * - 10
      - The plan called the ring bubble-limited; with 3 tokens in 17 stages it
        is token-limited, and the reverse input leads by about 11/3 forward
@@ -185,7 +191,7 @@ again on the extracted netlists once its part exists.
        carries, and the extracted cells are what the rings will be. The ring
        study and the kctl bench size themselves on the extracted figures.
      - rows delay_norl_set_drift and delay_norr_set_drift (stretch); ring_l
-       and kctl benches (not built)
+       bench and doc/reports/rings.rst; kctl bench (not built)
 
    * - 18
      - Liberty gives one delay for an arc, but a Left stage's delay grows
@@ -222,13 +228,60 @@ again on the extracted netlists once its part exists.
        and 26.5 ps before (sw_nor datasheet, Measured figures).
      - signoff routed check (KLayout DRC and LVS of the block); template
        rules and tests template-4.6, 4.10 and 4.12
+   * - 20
+     - Magic saves the pSD band that draw::start adds as a mask hint into
+       the slice's .mag as an empty property, and warns "Skipping bad
+       property line" when it reads the file back. A ring tiled from the
+       .mag files would have carried no pSD band in any of its stages.
+     - medium
+     - The tiler reads the stages and sw_tapcap from their GDS, read-only,
+       and Magic copies them unchanged into the ring's GDS.
+     - signoff drc and lvs of sw_ring17c, sw_ring17l and sw_ring17r
+   * - 21
+     - Folding 17 stages into rows of 9 and 8 leaves four links that turn
+       between the rows; every other link is an abutment. The turn nets carry
+       more wiring, so the plan's "links of about the same length" holds only
+       roughly.
+     - low
+     - The shorter row is centred, so both turns are equally long, and they
+       climb on Metal2 just past the row ends. In sw_ring17c the four turn
+       nets carry 5.8 to 6.5 fF of wiring against 4.68 fF on the other 13.
+       The extra delay sits at fixed stages, the same for every token and
+       lap, so it offsets the intervals without causing drift.
+     - wiring table in doc/cells/study_rings.rst, from signoff extract
+   * - 22
+     - The study reads drafting from the NOR-Left ring's drift, but the
+       C-element ring, which has no K node, drifts toward bunching as fast:
+       0.23 gate delays a lap at tt against 0.18 for sw_ring17l, while
+       sw_ring17r evens out at -0.07 (CI run of commit fd6b930). The drift of
+       sw_ring17l alone does not show what K does.
+     - medium
+     - The three rings are reported side by side. What K adds is read from
+       sw_ring17l against sw_ring17r, whose stages differ only in the order
+       of the series PMOS; sw_ring17c shows the other history effects.
+     - doc/reports/rings.rst; study rows ring_c_drift, ring_l_drift and
+       ring_r_drift
+   * - 23
+     - Liberty's arcs are the Charlie asymptotes, with the other input
+       settled 5 ns before. In sw_ring17c at tt the other input leads by
+       about 630 ps, and the stage is slower than its arcs: at the ring's
+       slews and load the tt Liberty gives 154 ps a stage and a lap of
+       2.62 ns, and the ring runs 2.91 ns. A user who times a ring from the
+       Liberty is about 10 % short.
+     - low
+     - None in the views; the ring datasheet states the difference, and the
+       Charlie bench measures the stage away from its asymptotes.
+     - doc/cells/study_rings.rst, Lap time against the Liberty; Charlie
+       bench (not built)
 
 Rows 11 to 13 come from the second reading and were found by reasoning; none
 was simulated here, because the parts they concern are not built yet. Row 14
 was found on the delay bench while drawing sw_cstage, rows 15 and 16 by
 Magic's DRC and by reading the kit's rules while drawing the NOR stages, row
-17 on the NOR bench after extraction, row 18 while characterising, and row 19
-by signoff's DRC of the routed block.
+17 on the NOR bench after extraction, row 18 while characterising, row 19
+by signoff's DRC of the routed block, row 20 in Magic's log while writing the
+tiler, row 21 from the extracted rings, and rows 22 and 23 on the ring
+benches.
 
 Checked and found sound in the first review: the handshake table and token
 convention, the forward input arriving last, the Left and Right mechanism,

@@ -133,6 +133,128 @@ A free-running ring has no static logic, so there is no Liberty or Verilog
 view; the ring benches stand in for signoff's logic check (the bench and
 reason keys of each [[cell]]).
 
+What the study shows
+--------------------
+
+doc/reports/rings.rst holds the 400-lap runs of ``make study`` at commit
+0219e53, with a plot of each ring's intervals against lap. All three rings
+keep their three tokens, and the Tcl extractor and the numpy reading agree to
+under 0.001 ps. The tokens start 6, 6 and 5 stages apart, a spread of 0.17 to
+0.22, and the rings then go two ways:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Intervals after 400 laps, tt (gd)
+     - Same at ss (gd)
+     - Within 0.1 gd of the end from
+   * - sw_ring17c
+     - 55.08, 9.15, 8.30
+     - 8.42, 58.07, 9.42
+     - lap 54 (tt), 50 (ss)
+   * - sw_ring17l
+     - 68.07, 13.35, 13.29
+     - 69.91, 13.82, 13.77
+     - lap 94 (tt), 78 (ss)
+   * - sw_ring17r
+     - 30.66, 30.65, 30.67
+     - 31.51, 31.51, 31.52
+     - lap 258 (tt), 246 (ss), after one slow swing
+
+The Left ring bunches: the shortest interval shrinks first, then the next,
+until two intervals sit at their least, about 2.4 stage delays, and the third
+holds the rest of the lap. That is the outcome that Drafting in Self-Timed
+Circuits reports for its 17-stage NOR ring under Draft ("Control Circuit
+Results": two intervals minimal, the third maximal). The Right ring evens its
+tokens out, to a spread of 0.0006; the poster finds drafting absent in the
+Right configuration, and here the Charlie effect wins: even spacing is the
+stable state, which Temporal Properties of Self-Timed Rings (section 4.5)
+ties to a Charlie curve whose slope is below one at the evenly spaced point.
+
+The C-element ring, which has no K node, bunches too, and sooner than the Left
+ring. A stage of it fires faster when the events come close together, which
+is the drafting of Temporal Properties of Self-Timed Rings (section 3.3); that
+paper's C-element ring (section 5.2) also clustered into bursts. We take the
+cause to be Y's slow return to its rail after each R edge has kicked it,
+since only the long-channel keeper pulls it back, but no bench here separates
+that cause from others. A one-off numpy reading of the ten-lap CI runs at tt
+(commit fd6b930, stages away from the turns, straight-line fits of each
+stage's delay against the lead of R over F) shows the effect itself:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Delay against lead, Y rising (ps per 100 ps)
+     - Y falling (ps per 100 ps)
+     - Leads (ps)
+   * - sw_ring17c
+     - -0.01
+     - 0.19
+     - 498 to 773
+   * - sw_ring17l
+     - 0.12
+     - 0.10
+     - 602 to 971
+   * - sw_ring17r
+     - -0.06
+     - -0.01
+     - 649 to 941
+
+A positive slope is drafting: a token with a short gap ahead runs faster and
+closes it. What the K nodes add is sw_ring17l against sw_ring17r, about
+0.1 to 0.2 ps per 100 ps of lead, since the two stages differ only in the
+order of their series PMOS.
+
+The drift figure is a straight line over all 200 lap pairs, so in the two
+bunching rings it averages the bunching with the long settled tail; the
+ten-lap CI runs give the early rate, 0.23 (sw_ring17c), 0.18 (sw_ring17l) and
+-0.07 (sw_ring17r) gate delays a lap at tt. The alternation, 0.25 to 0.96 gate
+delays, is the rise and fall difference summed over a gap, which the lap-pair
+means remove. A bunched ring laps 0.8 % (sw_ring17c) and 0.5 % (sw_ring17l)
+slower at tt than it started.
+
+Lap time against the Liberty
+----------------------------
+
+A hand calculation from the Liberty checks the lap time's scale. We read the
+raw file of the ring_c run at tt in the CI run of commit fd6b930 once with
+numpy, over every edge after the first 5 ns: the delays and leads from every
+stage, the slews from the stages off the turns (all but 0, 8, 9 and 16).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Ring
+     - Liberty, tt
+   * - Y rise, 20 to 80 %
+     - 170 ps
+     -
+   * - Y fall, 20 to 80 %
+     - 125 ps
+     -
+   * - F rising to Y falling, R low
+     - 166 ps
+     - 157 ps at 0.170 ns and 5.5 fF
+   * - F falling to Y rising, R high
+     - 177 ps
+     - 151 ps at 0.125 ns and 5.5 fF
+   * - Lead of R over F
+     - 630 ps (460 to 770)
+     - 5 ns
+   * - Lap, 17 stages
+     - 2.91 ns
+     - 2.62 ns
+
+The load is the F and R pin capacitances of the Liberty, 2.77 and 2.75 fF,
+since each cell's own wiring is in its characterised netlist; the Liberty
+values are read by bilinear interpolation in the tables of lib/tt. The
+Liberty is 10 % short of the ring, and the rise more than the fall: at the
+ring's lead the stage is slower than at its asymptotes (design review, row
+23).
+
 Benches
 -------
 

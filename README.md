@@ -44,8 +44,9 @@ rings, extracts the rings with `signoff extract`, runs each ring for ten laps
 at tt with bench/ring.tcl and prints their intervals, lap times and drift side
 by side, then the pending list. `make check` is the test command; CI runs it
 through `.ci/run`, which first installs what is missing. `make study` runs the
-400-lap study of the rings at both corners outside CI (about an hour on six
-cores) and rewrites doc/reports/rings.rst and its plots. `make test` runs the unit tests alone, `make lef`
+400-lap study of the rings at both corners outside CI and rewrites
+doc/reports/rings.rst and its plots; its run at commit 0219e53 took 51
+minutes, six ngspice runs side by side on eight cores. `make test` runs the unit tests alone, `make lef`
 copies freshly written LEF into lef/ for commit, and `make reports` rewrites
 the generated pages in doc/reports from their benches.
 
@@ -64,17 +65,41 @@ signoff's rebuilt check compares build/lib with lib/.
 
 char/char.tcl runs one ngspice process a core (`nproc`), each on its own run
 folder and one slew of the grid, and prints its CPU and wall time by corner.
-`.ci/run` prints the wall time of each step. In the CI run of commit 0f3a6a0
-on a clean clone, limited to two cores by taskset:
+`.ci/run` prints the wall time of each step. In the CI run of commit fd6b930
+on a clean clone, limited to two cores by taskset while the study ran on the
+other six:
 
 | Step | Wall | CPU |
 |---|---|---|
-| install and build | 4 s | |
-| characterisation, with extraction | 345 s | tt 318 s in 24 ngspice runs (164 s wall), ss 335 s in 24 (177 s wall) |
-| routed block, the OpenROAD flow | 66 s | |
-| unit tests | 67 s | |
-| signoff run | 127 s | |
-| end to end | 10 min 9 s | 17 min 35 s |
+| install and build | 7 s | |
+| characterisation, with extraction | 280 s | tt 271 s in 24 ngspice runs (142 s wall), ss 260 s in 24 (136 s wall) |
+| routed block, the OpenROAD flow | 58 s | |
+| unit tests | 70 s | |
+| signoff run, with the ring benches | 296 s | |
+| end to end | 11 min 51 s | 21 min 5 s |
+
+## Budget
+
+The plan budgets 30 minutes of CI on two cores, with the ring transients the
+largest part. CPU a lap is the ring's ngspice CPU over the simulated time,
+times the mean lap; it counts ngspice's start and operating point, which
+weigh most in short runs.
+
+| Ring, corner | Two-lap run | CI run, 10 laps | Study, 400 laps |
+|---|---|---|---|
+| sw_ring17c, tt | 2.53 s | 1.40 s | 1.55 s |
+| sw_ring17c, ss | 4.73 s | 2.11 s | 2.19 s |
+| sw_ring17l, tt | 7.60 s | 5.39 s | 5.27 s |
+| sw_ring17l, ss | 12.80 s | 7.10 s | 7.51 s |
+| sw_ring17r, tt | 7.80 s | 5.16 s | 5.05 s |
+| sw_ring17r, ss | 8.12 s | 6.98 s | 7.08 s |
+
+The two-lap runs are `taskset -c 0,1 tclsh bench/study.tcl -laps 2` at commit
+b154499, two runs side by side; a repeat on two other cores gave from 33 % less
+to 53 % more a ring, so on this shared host the figure is good to about a
+half. The CI run is that of commit fd6b930 above, where the six ring runs took
+309 s of CPU in all, 5.1 minutes against the plan's 8. The study is
+doc/reports/rings.rst, six runs side by side on eight cores.
 
 ## Layout of the repository
 
