@@ -11,8 +11,10 @@ namespace eval ring {
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    # ngspice exits 0 after these, so each of them voids a run
-    variable failures {(?i)\merror\M|\maborted\M|\mfailed\M|timestep too small|too many iterations|singular matrix}
+    # ngspice exits 0 after these, so each of them voids a run. An .ic on a
+    # node that is not there is only a warning, and would start the ring from
+    # another token pattern.
+    variable failures {(?i)\merror\M|\maborted\M|\mfailed\M|timestep too small|too many iterations|singular matrix|IC on non-existent node}
 }
 
 # token places, as evenly as the ring allows

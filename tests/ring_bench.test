@@ -279,6 +279,14 @@ test ring_bench-4.7 {an ngspice error voids the run} -body {
     ring::gate_ps "Error: measure  gate_fall  (TRIG) : out of interval\ngate_ps = 40.4\n"
 } -returnCodes error -result {ngspice reported: Error: measure  gate_fall  (TRIG) : out of interval}
 
+test ring_bench-4.8 {an initial condition on a missing node voids the run} -body {
+    ring::check_output "Warning : IC on non-existent node - xring.x3_yb, ignored\n"
+} -returnCodes error -result {ngspice reported: Warning : IC on non-existent node - xring.x3_yb, ignored}
+
+test ring_bench-4.9 {the breakpoints that count laps are no failure} -body {
+    ring::check_output "4 : condition met: stop  when v(y0) > 0.6\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+} -result {}
+
 test ring_bench-4.8 {the delay deck is bench/delay.sp after our title and includes} -body {
     set deck [split [ring::gate_deck {header.spice netlist.spice}] \n]
     set channel [open [file join $ring_bench_test::root bench delay.sp]]
