@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from waveform_xcheck import XcheckError
+from waveform_xcheck import XcheckError, number
 
 
 # Values are read in blocks of this many bytes, so a study run never sits in memory whole.
@@ -52,13 +52,7 @@ def locate(path, table, first, names):
     """Raise on the first field of a block that is not a finite number."""
     for row, fields in enumerate(table):
         for name, field in zip(names, fields[1:]):
-            where = f"{path}, point {first + row}, {name}: '{field.decode('latin-1')}'"
-            try:
-                value = float(field)
-            except ValueError:
-                raise XcheckError(f"{where} is not a number") from None
-            if not numpy.isfinite(value):
-                raise XcheckError(f"{where} is not a finite number")
+            number(field.decode("latin-1"), f"{path}, point {first + row}, {name}")
     raise XcheckError(f"{path}: unparsed values after point {first}")
 
 
