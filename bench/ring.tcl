@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools ring_intervals.tcl]
 
 namespace eval ring {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -209,7 +210,7 @@ proc ring::deck {cell laps gate_ps vdd includes} {
     lappend lines "" "vdd VDD 0 {vdd}" "vss VSS 0 0" "xring Y0 VDD VSS $cell" ""
 
     # tokens
-    foreach level $levels i [range $stages] {
+    foreach level $levels i [intervals::indices $stages] {
         set y [expr {$level ? $vdd : 0}]
         set yb [expr {$level ? 0 : $vdd}]
         lappend lines ".ic [node $i y]=$y [node $i yb]=$yb"
@@ -240,14 +241,6 @@ proc ring::deck {cell laps gate_ps vdd includes} {
         "write ring.raw [join $nodes]" \
         ".endc" ".end"
     return [join $lines \n]\n
-}
-
-proc ring::range {count} {
-    set values {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend values $i
-    }
-    return $values
 }
 
 # numpy reading: {passages pairs}
@@ -285,7 +278,7 @@ proc ring::xcheck_ps {ours theirs} {
         error "no lap pair to compare"
     }
     set largest 0.0
-    foreach mine $ours other $theirs pair [range [llength $ours]] {
+    foreach mine $ours other $theirs pair [intervals::indices [llength $ours]] {
         if {[llength $mine] != [llength $other]} {
             error "pair $pair has [llength $mine] intervals in the extractor and [llength $other] in ring_xcheck"
         }
@@ -382,7 +375,7 @@ proc ring::figures {analysis read gate_ps cpu xcheck_ps} {
     }
     if {[llength $pairs]} {
         foreach end {first last} pair [list [lindex $pairs 0] [lindex $pairs end]] {
-            foreach interval $pair j [range [llength $pair]] {
+            foreach interval $pair j [intervals::indices [llength $pair]] {
                 dict set figures interval${j}_${end}_gd [format %.6g $interval]
             }
         }
@@ -430,10 +423,7 @@ proc ring::write {path text} {
 # One bench run: the delay bench, then the ring. Returns the problems, the
 # figures and whether the run failed.
 proc ring::measure {cell laps corner folder vdd header netlists} {
-    variable root
     variable stages
-
-    source [file join $root tools ring_intervals.tcl]
 
     set text [read_text $netlists]
     check_ports $text $cell

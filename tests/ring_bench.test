@@ -115,7 +115,7 @@ test ring_bench-1.7 {a repeated token place is refused} -body {
 test ring_bench-2.1 {an .ic on Y and yb of every stage, at the token pattern} -body {
     set deck [ring::deck sw_ring17c 10 40 1.2 {header.spice ring.spice}]
     set levels {}
-    foreach line [ring_bench_test::lines $deck .ic] i [ring::range 17] {
+    foreach line [ring_bench_test::lines $deck .ic] i [intervals::indices 17] {
         set y [ring::node $i y]
         set yb [ring::node $i yb]
         lassign [split [string map {= " "} $line]] keyword node high node_b low
