@@ -3,6 +3,20 @@
 
 namespace eval ngspice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # ngspice exits 0 after these, so each of them voids a run. An .ic on a
+    # node that is not there is only a warning, and would start a bench from
+    # another state.
+    variable failures {(?i)\merror\M|\maborted\M|\mfailed\M|timestep too small|too many iterations|singular matrix|IC on non-existent node}
+}
+
+proc ngspice::check {text} {
+    variable failures
+    foreach line [split $text \n] {
+        if {[regexp $failures $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+    }
 }
 
 proc ngspice::kit {} {

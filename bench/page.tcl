@@ -1,6 +1,18 @@
 # Shared pieces of the generated report pages
 
-namespace eval page {}
+namespace eval page {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# the commit that a page was written at
+proc page::revision {} {
+    variable root
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
 
 # paragraph broken before column 79
 proc page::wrap {text} {

@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] delay_bench.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools ring_intervals.tcl]
 
 namespace eval ring {
@@ -11,11 +11,6 @@ namespace eval ring {
     variable stage_gates 20
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-    # ngspice exits 0 after these, so each of them voids a run. An .ic on a
-    # node that is not there is only a warning, and would start the ring from
-    # another token pattern.
-    variable failures {(?i)\merror\M|\maborted\M|\mfailed\M|timestep too small|too many iterations|singular matrix|IC on non-existent node}
 }
 
 # token places, as evenly as the ring allows
@@ -141,50 +136,6 @@ proc ring::check_nets {text cell} {
         }
     }
     error "$cell has no net x0_yb to place a token on"
-}
-
-# the delay bench after our title and includes
-proc ring::gate_deck {includes} {
-    variable root
-    set channel [open [file join $root bench delay.sp]]
-    set bench [read $channel]
-    close $channel
-    set lines [list "* nominal gate delay for the ring bench"]
-    foreach path $includes {
-        lappend lines ".include \"$path\""
-    }
-    return [join $lines \n]\n[join [lrange [split $bench \n] 1 end] \n]
-}
-
-proc ring::check_output {text} {
-    variable failures
-    foreach line [split $text \n] {
-        if {[regexp $failures $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-    }
-}
-
-proc ring::gate_ps {output} {
-    variable number
-    check_output $output
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*gate_ps\s*=\s*(.*)$} $line -> text]} {
-            lappend found [string trim $text]
-        }
-    }
-    if {[llength $found] == 0} {
-        error "the delay bench printed no gate_ps"
-    }
-    if {[llength $found] > 1} {
-        error "the delay bench printed gate_ps [llength $found] times"
-    }
-    set text [lindex $found 0]
-    if {![regexp $number $text] || [scan $text %g value] != 1 || $value <= 0} {
-        error "the delay bench printed gate_ps as '$text'"
-    }
-    return $value
 }
 
 # ring transient, laps counted by stage 0's edges
@@ -431,13 +382,9 @@ proc ring::measure {cell laps corner folder vdd header netlists} {
     set includes [concat [list $header] $netlists]
 
     # nominal gate delay
-    set gate [file join $folder delay]
-    file delete -force $gate
-    file mkdir $gate
-    write [file join $gate delay.cir] [gate_deck $includes]
-    set output [lindex [dict get [ngspice::pool [list [list $gate delay.cir]] 1] $gate] 0]
-    if {[catch {gate_ps $output} gate_ps]} {
-        error "$gate_ps, see [file join $gate delay.log]"
+    set output [delaybench::run $folder "nominal gate delay for the ring bench" $includes]
+    if {[catch {delaybench::figure gate_ps $output} gate_ps]} {
+        error "$gate_ps, see [file join $folder delay delay.log]"
     }
 
     # ring
@@ -446,7 +393,7 @@ proc ring::measure {cell laps corner folder vdd header netlists} {
     file mkdir $run
     write [file join $run ring.cir] [deck $cell $laps $gate_ps $vdd $includes]
     lassign [dict get [ngspice::pool [list [list $run ring.cir]] 1] $run] output cpu
-    if {[catch {check_output $output} message]} {
+    if {[catch {ngspice::check $output} message]} {
         error "$message, see [file join $run ring.log]"
     }
 

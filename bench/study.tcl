@@ -155,15 +155,6 @@ proc study::figures {output} {
     return [list $figures $notes]
 }
 
-proc study::revision {} {
-    variable root
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    return $commit
-}
-
 proc study::cell_text {figures name format} {
     if {![dict exists $figures $name]} {
         return "none"
@@ -311,7 +302,7 @@ proc study::main {arguments} {
     set command [join [concat {tclsh bench/study.tcl} [lmap argument $arguments {
         expr {[string match "* *" $argument] ? "\"$argument\"" : $argument}
     }]]]
-    set revision [revision]
+    set revision [page::revision]
     set plots [dict create]
     foreach cell [dict get $settings rings] {
         set panels {}

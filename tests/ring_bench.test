@@ -58,7 +58,7 @@ proc ring_bench_test::simulate {name laps gate_ps gain} {
     ring::check_nets [ring::read_text $includes] sw_ring17c
     ring::write [file join $run ring.cir] [ring::deck sw_ring17c $laps $gate_ps 1.2 $includes]
     set output [lindex [dict get [ngspice::pool [list [list $run ring.cir]] 1] $run] 0]
-    ring::check_output $output
+    ngspice::check $output
 
     # Values: holds index, time and the 17 Y nodes of each point, v(y0) first
     set channel [open [file join $run ring.raw]]
@@ -252,43 +252,43 @@ test ring_bench-3.16 {a stalled ring gives no xcheck and fails only on its rows}
 # nominal gate delay
 
 test ring_bench-4.1 {gate_ps as the delay bench prints it} -body {
-    ring::gate_ps "fall_ps = 1.120000e+02\ngate_ps             =  4.048931e+01\nstage_gates = 2.7\n"
+    delaybench::figure gate_ps "fall_ps = 1.120000e+02\ngate_ps             =  4.048931e+01\nstage_gates = 2.7\n"
 } -result 40.48931
 
 test ring_bench-4.2 {no gate_ps fails} -body {
-    ring::gate_ps "fall_ps = 1.120000e+02\nrise_ps = 1.180000e+02\n"
+    delaybench::figure gate_ps "fall_ps = 1.120000e+02\nrise_ps = 1.180000e+02\n"
 } -returnCodes error -result {the delay bench printed no gate_ps}
 
 test ring_bench-4.3 {a garbled gate_ps fails} -body {
-    ring::gate_ps "gate_ps = 4.04.8931e+01\n"
+    delaybench::figure gate_ps "gate_ps = 4.04.8931e+01\n"
 } -returnCodes error -result {the delay bench printed gate_ps as '4.04.8931e+01'}
 
 test ring_bench-4.4 {an empty gate_ps fails} -body {
-    ring::gate_ps "gate_ps =\n"
+    delaybench::figure gate_ps "gate_ps =\n"
 } -returnCodes error -result {the delay bench printed gate_ps as ''}
 
 test ring_bench-4.5 {gate_ps printed twice fails} -body {
-    ring::gate_ps "gate_ps = 40.4\ngate_ps = 40.5\n"
+    delaybench::figure gate_ps "gate_ps = 40.4\ngate_ps = 40.5\n"
 } -returnCodes error -result {the delay bench printed gate_ps 2 times}
 
 test ring_bench-4.6 {a zero gate delay fails} -body {
-    ring::gate_ps "gate_ps = 0.000000e+00\n"
+    delaybench::figure gate_ps "gate_ps = 0.000000e+00\n"
 } -returnCodes error -result {the delay bench printed gate_ps as '0.000000e+00'}
 
 test ring_bench-4.7 {an ngspice error voids the run} -body {
-    ring::gate_ps "Error: measure  gate_fall  (TRIG) : out of interval\ngate_ps = 40.4\n"
+    delaybench::figure gate_ps "Error: measure  gate_fall  (TRIG) : out of interval\ngate_ps = 40.4\n"
 } -returnCodes error -result {ngspice reported: Error: measure  gate_fall  (TRIG) : out of interval}
 
 test ring_bench-4.8 {an initial condition on a missing node voids the run} -body {
-    ring::check_output "Warning : IC on non-existent node - xring.x3_yb, ignored\n"
+    ngspice::check "Warning : IC on non-existent node - xring.x3_yb, ignored\n"
 } -returnCodes error -result {ngspice reported: Warning : IC on non-existent node - xring.x3_yb, ignored}
 
 test ring_bench-4.9 {the breakpoints that count laps are no failure} -body {
-    ring::check_output "4 : condition met: stop  when v(y0) > 0.6\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+    ngspice::check "4 : condition met: stop  when v(y0) > 0.6\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
 } -result {}
 
 test ring_bench-4.8 {the delay deck is bench/delay.sp after our title and includes} -body {
-    set deck [split [ring::gate_deck {header.spice netlist.spice}] \n]
+    set deck [split [delaybench::deck "nominal gate delay for the ring bench" {header.spice netlist.spice}] \n]
     set channel [open [file join $ring_bench_test::root bench delay.sp]]
     set bench [split [read $channel] \n]
     close $channel

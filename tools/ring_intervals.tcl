@@ -1,11 +1,10 @@
+source [file join [file dirname [file normalize [info script]]] plot.tcl]
+
 namespace eval intervals {
     variable number {[-+]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
     # Values are read in blocks of about this many bytes, cut at a line end.
     variable block_bytes 1048576
-
-    variable colours {#1f5fa8 #c0392b #2e8b57 #8e44ad #d68910 #17a2b8}
-    variable dashes {{} {7 4} {2 3} {9 3 2 3} {4 4} {1 2}}
 }
 
 proc intervals::fail {message} {
@@ -448,36 +447,9 @@ proc intervals::analyse {read vdd gate_ps laps_asked} {
 
 # plots
 
-proc intervals::escape {text} {
-    string map {& &amp; < &lt; > &gt; \" &quot;} $text
-}
-
-# tick positions at 1, 2 or 5 times a power of ten
-proc intervals::ticks {low high} {
-    set raw [expr {($high - $low) / 5.0}]
-    set power [expr {10.0 ** floor(log10($raw))}]
-    foreach factor {1 2 5 10} {
-        set step [expr {$factor * $power}]
-        if {$step >= $raw} {
-            break
-        }
-    }
-    set ticks {}
-    for {set tick [expr {ceil($low / $step - 1e-9) * $step}]} {$tick <= $high + 1e-9 * $step} \
-        {set tick [expr {$tick + $step}]} {
-        lappend ticks [expr {abs($tick) < 1e-9 * $step ? 0.0 : $tick}]
-    }
-    list $ticks $step
-}
-
-proc intervals::label {value step} {
-    set decimals [expr {$step >= 1 ? 0 : int(ceil(-log10($step) - 1e-9))}]
-    format %.${decimals}f $value
-}
-
 proc intervals::svg {panels} {
-    variable colours
-    variable dashes
+    set colours $plot::colours
+    set dashes $plot::dashes
 
     set width 640
     set height 260
@@ -500,7 +472,7 @@ proc intervals::svg {panels} {
         set y0 [expr {$offset + $top}]
         lappend lines "<g>"
         lappend lines "<text x=\"[expr {$width / 2}]\" y=\"[expr {$offset + 20}]\" text-anchor=\"middle\"\
-            font-size=\"14\">[escape $title]</text>"
+            font-size=\"14\">[plot::escape $title]</text>"
         lappend lines "<rect x=\"$x0\" y=\"$y0\" width=\"$plot_width\" height=\"$plot_height\"\
             fill=\"none\" stroke=\"black\"/>"
 
@@ -526,25 +498,8 @@ proc intervals::svg {panels} {
         set y_scale [expr {$plot_height / ($y_high - $y_low)}]
 
         # axes
-        lassign [ticks $x_low $x_high] x_ticks x_step
-        foreach tick $x_ticks {
-            set x [format %.2f [expr {$x0 + ($tick - $x_low) * $x_scale}]]
-            set y [expr {$y0 + $plot_height}]
-            lappend lines "<line x1=\"$x\" y1=\"$y\" x2=\"$x\" y2=\"[expr {$y + 5}]\" stroke=\"black\"/>"
-            lappend lines "<text x=\"$x\" y=\"[expr {$y + 18}]\" text-anchor=\"middle\">[label $tick $x_step]</text>"
-        }
-        lassign [ticks $y_low $y_high] y_ticks y_step
-        foreach tick $y_ticks {
-            set y [format %.2f [expr {$y0 + $plot_height - ($tick - $y_low) * $y_scale}]]
-            lappend lines "<line x1=\"[expr {$x0 - 5}]\" y1=\"$y\" x2=\"$x0\" y2=\"$y\" stroke=\"black\"/>"
-            lappend lines "<text x=\"[expr {$x0 - 8}]\" y=\"$y\" text-anchor=\"end\"\
-                dominant-baseline=\"middle\">[label $tick $y_step]</text>"
-        }
-        lappend lines "<text x=\"[expr {$x0 + $plot_width / 2}]\" y=\"[expr {$y0 + $plot_height + 38}]\"\
-            text-anchor=\"middle\">lap</text>"
-        set y_middle [expr {$y0 + $plot_height / 2}]
-        lappend lines "<text x=\"16\" y=\"$y_middle\" text-anchor=\"middle\"\
-            transform=\"rotate(-90 16 $y_middle)\">interval, nominal gate delays</text>"
+        lappend lines {*}[plot::axes $x0 $y0 $plot_width $plot_height $x_low $x_high $y_low $y_high \
+            lap "interval, nominal gate delays"]
 
         # one line an interval, and the legend
         set count [llength [lindex $pairs 0]]
