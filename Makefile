@@ -20,7 +20,7 @@ SCHEMATICS := $(RINGS:%=$(BUILD)/schematics/%.sch) $(RINGS:%=$(BUILD)/schematics
 DRAW := magic/draw.tcl magic/build.tcl template/swdraft.tcl
 CHARACTERISER := char/char.tcl char/deck.tcl char/measure.tcl char/liberty.tcl char/libread.tcl bench/ngspice.tcl
 
-.PHONY: all netlists layout schematics lef extracted extracted_rings liberty verilog lib block block_picture test check ring17 study pending reports clean
+.PHONY: all netlists layout schematics lef extracted extracted_rings liberty verilog lib block block_picture test check ring17 study charlie pending reports clean
 
 all: netlists layout schematics
 
@@ -159,6 +159,11 @@ ring17: all extracted_rings
 # page doc/reports/rings.rst with its plots
 study: extracted_rings
 	tclsh bench/study.tcl -report
+
+# the Charlie diagram of sw_cstage at every corner, and the page
+# doc/reports/charlie.rst with its plot
+charlie: extracted_rings
+	tclsh bench/charlie.tcl -report
 
 pending:
 	@echo "signoff/pending:"
