@@ -77,7 +77,8 @@ proc charlie::deck {edge stage_ps vdd includes} {
     set half [format %g [expr {$vdd / 2.0}]]
     set grid [grid]
 
-    set lines [list "* sw_cstage Charlie diagram, Y ${edge}ing, [llength $grid] points"]
+    set lines [list "* sw_cstage Charlie diagram, Y [dict get {fall falling rise rising} $edge],\
+        [llength $grid] points"]
     foreach path $includes {
         lappend lines ".include \"$path\""
     }

@@ -269,10 +269,26 @@ again on the extracted netlists once its part exists.
        2.62 ns, and the ring runs 2.91 ns. A user who times a ring from the
        Liberty is about 10 % short.
      - low
-     - None in the views; the ring datasheet states the difference, and the
-       Charlie bench measures the stage away from its asymptotes.
-     - doc/cells/study_rings.rst, Lap time against the Liberty; Charlie
-       bench (not built)
+     - None in the views; the ring datasheet states the difference. The
+       Charlie bench puts the stage within 0.6 ps of its asymptotes at that
+       lead, so the Charlie effect is not what makes the difference, and its
+       cause is still open.
+     - doc/cells/study_rings.rst, Lap time against the Liberty;
+       doc/reports/charlie.rst (make charlie at commit c17664f)
+   * - 24
+     - The plan places the ring's lead of 11/3 forward delays inside the knee
+       of the Charlie diagram. The knee of sw_cstage is a seventh of a stage
+       delay high for Y falling and a twelfth for Y rising; in sw_ring17c at
+       tt a stage fires at s of about 3.3 of the bench's stage delays, where
+       Charlie stands within 0.6 ps of its asymptote. The Charlie effect,
+       which evens intervals out, is nearly spent at the ring's lead.
+     - low
+     - None in the design. The sw_cstage datasheet states it, and the study
+       reads the C-element ring's bunching with it in mind. The bench drives
+       the inputs with kit-inverter edges rather than the ring's own, so the
+       knee inside the ring may differ.
+     - charlie bench, rows charlie_knee_fall and charlie_knee_rise;
+       doc/cells/sw_cstage.rst, Charlie diagram
 
 Rows 11 to 13 come from the second reading and were found by reasoning; none
 was simulated here, because the parts they concern are not built yet. Row 14
@@ -280,8 +296,8 @@ was found on the delay bench while drawing sw_cstage, rows 15 and 16 by
 Magic's DRC and by reading the kit's rules while drawing the NOR stages, row
 17 on the NOR bench after extraction, row 18 while characterising, row 19
 by signoff's DRC of the routed block, row 20 in Magic's log while writing the
-tiler, row 21 from the extracted rings, and rows 22 and 23 on the ring
-benches.
+tiler, row 21 from the extracted rings, rows 22 and 23 on the ring
+benches, and row 24 on the Charlie bench.
 
 Checked and found sound in the first review: the handshake table and token
 convention, the forward input arriving last, the Left and Right mechanism,

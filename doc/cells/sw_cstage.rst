@@ -264,6 +264,209 @@ factor of 1.5 of the bench; tests/hold.test checks the hold parser on saved
 outputs. With the keeper cut from Y (tests/faults/keeper_cut.patch) the hold
 figure reads about 98 % and signoff's faults check reports it caught.
 
+Charlie diagram
+---------------
+
+bench/charlie.tcl measures how Y's timing depends on the separation of its
+two inputs. F and R come from sg13g2_inv_1 drivers, and Y carries the loads of
+the delay bench, whose held states are set by .nodeset as that bench leaves
+them. For each point the bench takes the VDD/2 crossings of F, R and Y and
+forms, as in Temporal Properties of Self-Timed Rings (section 3.1), the
+half-separation s = (tF - tR) / 2, positive when F arrives later, and
+Charlie(s), Y's crossing less the mean of the two arrivals. For large
+positive s, Charlie(s) - s is the F to Y delay; for large negative s,
+Charlie(s) + s is the R to Y delay. s runs from -10 to +10 stage delays, in
+steps of half a stage delay and of a tenth within one stage delay of zero,
+57 points an edge, each point its own transient. The stage delay is the mean
+of the delay bench's F to Y rise and fall at the corner: 96.05 ps at tt and
+152.83 ps at ss.
+
+The asymptote slopes are least-squares lines over the points from 4 to 10
+stage delays on each side. The Charlie magnitude is, as the rows define it,
+Charlie at s = 0 less the value at which the two asymptotes cross. Because
+the asymptotes of sw_cstage do not cross at s = 0, we also give the knee:
+Charlie above the crossing at the crossing's own s.
+
+All figures are from ``make charlie`` at commit c17664f
+(doc/reports/charlie.rst), on the netlists from signoff extract.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Row
+   * - asymptote slope, s positive, Y falling
+     - 0.9988
+     - 0.9987
+     - charlie_pos_fall (0.95 to 1.05)
+   * - asymptote slope, s positive, Y rising
+     - 1.0000
+     - 1.0000
+     - charlie_pos_rise (0.95 to 1.05)
+   * - asymptote slope, s negative, Y falling
+     - -0.9990
+     - -0.9989
+     - charlie_neg_fall (-1.05 to -0.95)
+   * - asymptote slope, s negative, Y rising
+     - -1.0004
+     - -1.0005
+     - charlie_neg_rise (-1.05 to -0.95)
+   * - Charlie magnitude, Y falling
+     - 20.6 ps
+     - 33.2 ps
+     - charlie_magnitude_fall
+   * - Charlie magnitude, Y rising
+     - 17.8 ps
+     - 29.2 ps
+     - charlie_magnitude_rise
+   * - knee, Y falling
+     - 13.3 ps
+     - 22.0 ps
+     - charlie_knee_fall
+   * - knee, Y rising
+     - 7.9 ps
+     - 11.8 ps
+     - charlie_knee_rise
+   * - s at which the asymptotes cross, Y falling
+     - 12.6 ps
+     - 20.3 ps
+     -
+   * - s at which the asymptotes cross, Y rising
+     - 16.8 ps
+     - 28.4 ps
+     -
+   * - F to Y at s = +10, Y falling
+     - 93.9 ps
+     - 154.4 ps
+     -
+   * - F to Y at s = +10, Y rising
+     - 98.1 ps
+     - 150.3 ps
+     -
+   * - R to Y at s = -10, Y falling
+     - 119.3 ps
+     - 195.4 ps
+     -
+   * - R to Y at s = -10, Y rising
+     - 131.9 ps
+     - 207.9 ps
+     -
+
+.. image:: ../reports/charlie.svg
+
+The curve approaches lines of slope +1 and -1 from above, and the asymptotes
+cross at a positive value, 107.5 ps for Y falling at tt. The R to Y path
+runs through the R inverter and is 25 to 34 ps slower than F to Y at tt, so
+the asymptotes cross at s = +12.6 ps (Y falling) and +16.8 ps (Y rising)
+rather than at zero. The magnitude therefore holds two parts: the rise of the
+asymptotes themselves from the crossing to s = 0, and the Charlie effect
+proper, which is the knee: a seventh of a stage delay for Y falling and a
+twelfth for Y rising, at both corners. Drawn in stage delays, the two corners
+give nearly the same diagram.
+
+The effect fades at different rates on the two edges. For Y rising, Charlie
+is within 0.16 ps of its asymptotes from 1.5 stage delays outward on either
+side at tt. For Y falling it keeps a tail: at tt it stands 2.1 ps above its
+asymptote at s = -2 and 0.9 ps at s = -3, and the F to Y fall delay keeps
+shrinking, from 95.1 ps at s = +3 to 93.9 ps at s = +10. That slow tail is why
+both falling slopes sit about 0.001 inside 1. For Y rising, the curve dips
+below its asymptote by up to 0.16 ps at tt (0.35 ps at ss) between s = -3 and
+-1.
+
+Tolerance of the slopes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification allows each asymptote slope 0.05 either side of +1 or -1.
+We need that band for three reasons. First, a fit from 4 to 10 stage delays
+still takes in part of the bend of a hyperbola-like curve: on the bench's grid,
+a hyperbola whose knee is one stage delay high fits to a slope of 0.989, and
+its local slope at 4 is 0.970 (tests/charlie.test, charlie-2.2). The knee of
+sw_cstage is a seventh of that or less, so its share is far smaller. Second,
+ngspice interpolates the crossings to well under 1 ps: at tt, a 5 ps print
+step moved them by at most 0.2 ps against a 1 ps step, over a fit span of 6
+stage delays (576 ps at tt), which moves a slope by less than 0.001. Third,
+the rest of the band is left for the slow decay of internal nodes, which
+shows as a slope that stays off 1 out to 10 stage delays. The study wants to
+see that decay, not to fail on it. A stage whose output ignores one input is
+far outside the band: with Y following F alone, Y moves before its last
+input and the bench fails outright (charlie-8.3).
+
+The bench's own data show how close the curve already is at 4 stage delays.
+The local slope there, the line through the points at 3.5, 4 and 4.5, against
+the fitted asymptote:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge and side
+     - tt: at 4
+     - tt: asymptote
+     - ss: at 4
+     - ss: asymptote
+   * - Y falling, s positive
+     - 0.9958
+     - 0.9988
+     - 0.9954
+     - 0.9987
+   * - Y falling, s negative
+     - -0.9946
+     - -0.9990
+     - -0.9943
+     - -0.9989
+   * - Y rising, s positive
+     - 0.9999
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - Y rising, s negative
+     - -1.0007
+     - -1.0004
+     - -1.0009
+     - -1.0005
+
+At 4 stage delays the slope is at most 0.0046 from its asymptote (Y falling,
+s negative, ss), under a tenth of the band.
+
+Cross-checks
+~~~~~~~~~~~~
+
+tools/charlie_xcheck.py fits the four slopes again with numpy from the same
+point table; the two readings agree to 1e-5 at both corners (row
+charlie_xcheck, at most 0.005, and charlie-5.1 on the tt table in
+tests/cases). The F to Y delays at s = +10 agree with the delay bench's within
+0.16 ps at tt and 0.81 ps at ss (row charlie_forward_check, at most 1 ps), so
+neither edge nor sense is swapped; the delay bench sets R 1.5 ns and 2 ns
+ahead of F, the Charlie bench 20 stage delays, and the falling delay's slow
+tail makes up the difference. Without the .nodeset on the loads, the DC
+solution started the next stage's held Y high, it switched low with Y, and
+the F to Y rise read 1.9 ps slower at tt. tests/charlie.test also runs the whole
+bench on behavioural cells: an ideal C-element gives slopes within 0.002 of
++1 and -1 and a knee under 0.5 ps, and a slower R path moves the R to Y
+delays but not the F to Y ones.
+
+Against the reference
+~~~~~~~~~~~~~~~~~~~~~
+
+Fig. 5 of Temporal Properties of Self-Timed Rings (section 3.1) is the curve
+Charlie(s) = 1 + sqrt(1 + (s + 0.1)^2) of its synthetic model (section 5.1):
+asymptotes of slope +1 and -1 that cross at s = -0.1 with the value 1, and a
+curve that stands 1 above the crossing, a knee as high as the delay. The
+diagram of sw_cstage has the same shape, the approach from above and the
+crossing at a positive value, but its knee is a seventh to a twelfth of the
+delay, so the curve is nearly a vee, and its asymptotes cross on the positive
+side, where the reference's cross on the negative. On the rising edge it
+dips slightly below its asymptote near s = -2, which the reference's model
+does not do.
+
+In sw_ring17c at tt the reverse input leads the forward one by about 630 ps
+(design review row 23), so a stage fires at s of about 315 ps, 3.3 of the
+bench's stage delays. There Charlie is within 0.6 ps of its asymptote for Y
+falling and 0.01 ps for Y rising. With the bench's input edges, then, the
+Charlie effect, which would even the ring's intervals out, is nearly spent at
+the ring's lead (design review row 24); the ring's own edges were not tried.
+
 Layout
 ------
 

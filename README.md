@@ -11,7 +11,7 @@ in this project's terms.
 
 | Cell | What it is | Width | State |
 |---|---|---|---|
-| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | drawn, characterised and routed in the block; signed off for the drawn and model checks |
+| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | drawn, characterised and routed in the block; signed off for the drawn and model checks; its Charlie rows pass at tt and ss |
 | sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | drawn, characterised and routed in the block; signed off for the drawn and model checks |
 | sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | drawn, characterised and routed in the block; signed off for the drawn and model checks |
 | sw_tapcap | tap and end cap | 0.96 um | drawn, and the block's end cap; signed off for the drawn checks; area only in Liberty |
@@ -19,7 +19,8 @@ in this project's terms.
 
 Everything else the plan names is listed in signoff/pending until it is built.
 Datasheets are in doc/cells; doc/cells/study_rings.rst describes the three
-rings, and doc/reports/rings.rst gives the 400-lap study of their intervals. Liberty for the specification's corners is in
+rings, doc/reports/rings.rst gives the 400-lap study of their intervals, and
+doc/reports/charlie.rst the Charlie diagram of sw_cstage. Liberty for the specification's corners is in
 lib/tt and lib/ss, on the kit's grid and in its units, and the Verilog models
 in verilog/ carry the typical corner's delays. doc/block.rst describes the
 routed block, sw_block, in which the stages share rows with the kit's cells.
@@ -46,7 +47,10 @@ by side, then the pending list. `make check` is the test command; CI runs it
 through `.ci/run`, which first installs what is missing. `make study` runs the
 400-lap study of the rings at both corners outside CI and rewrites
 doc/reports/rings.rst and its plots; its run at commit 0219e53 took 51
-minutes, six ngspice runs side by side on eight cores. `make test` runs the unit tests alone, `make lef`
+minutes, six ngspice runs side by side on eight cores. `make charlie` runs
+the Charlie bench of sw_cstage at both corners and rewrites
+doc/reports/charlie.rst and its plot, two ngspice runs at a time; a timed run
+at commit c17664f took 1 min 42 s. `make test` runs the unit tests alone, `make lef`
 copies freshly written LEF into lef/ for commit, and `make reports` rewrites
 the generated pages in doc/reports from their benches.
 
@@ -111,7 +115,7 @@ doc/reports/rings.rst, six runs side by side on eight cores.
 | bench/ | benches and their Tcl drivers |
 | block/ | the routed block: Verilog, flow configuration, constraints and hooks |
 | char/ | the characteriser, the Liberty reader and the Verilog and datasheet writers |
-| tools/ | the ring interval extractor (Tcl) and the numpy cross-checks |
+| tools/ | the ring interval extractor and the Charlie fitter (Tcl), the plots, and the numpy cross-checks |
 | lef/, lib/, verilog/ | committed views, rebuilt and compared in CI |
 | signoff/ | swdraft.limits.toml (the locked specification), swdraft.toml, pending |
 | tests/ | tcltest files, cases/ (written here), fixtures/ (taken from elsewhere), faults/ |
