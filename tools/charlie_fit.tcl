@@ -8,7 +8,7 @@ namespace eval diagram {
     variable fit_from 4
     variable fit_to 10
 
-    # local slope: the points within half a step of 4 stage delays each side
+    # local slope: the points within half a stage delay of 4, each side
     variable local_at 4
     variable local_half 0.5
 
@@ -157,7 +157,10 @@ proc diagram::line {xs ys} {
     list $slope [expr {$y_mean - $slope * $x_mean}]
 }
 
-# the points whose nominal half-separation lies from low to high, both included
+# The points whose nominal half-separation lies from low to high, both
+# included. We choose by the nominal value, not the measured one, because the
+# two drivers' skew moves every measured s by a few ps and would drop a point
+# at the span's edge.
 proc diagram::span {points low high} {
     set xs {}
     set ys {}
