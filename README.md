@@ -69,18 +69,21 @@ signoff's rebuilt check compares build/lib with lib/.
 
 char/char.tcl runs one ngspice process a core (`nproc`), each on its own run
 folder and one slew of the grid, and prints its CPU and wall time by corner.
-`.ci/run` prints the wall time of each step. In the CI run of commit fd6b930
-on a clean clone, limited to two cores by taskset while the study ran on the
-other six:
+`.ci/run` prints the wall time of each step. In the CI run of commit 92c0819
+on a clean clone, limited to two cores by taskset while another clone ran
+`make ring17` and `make check` on four other cores:
 
 | Step | Wall | CPU |
 |---|---|---|
-| install and build | 7 s | |
-| characterisation, with extraction | 280 s | tt 271 s in 24 ngspice runs (142 s wall), ss 260 s in 24 (136 s wall) |
-| routed block, the OpenROAD flow | 58 s | |
-| unit tests | 70 s | |
-| signoff run, with the ring benches | 296 s | |
-| end to end | 11 min 51 s | 21 min 5 s |
+| install and build | 11 s | |
+| characterisation, with extraction | 403 s | tt 368 s in 24 ngspice runs (193 s wall), ss 388 s in 24 (206 s wall) |
+| routed block, the OpenROAD flow | 73 s | |
+| unit tests | 99 s | |
+| signoff run, with the ring and Charlie benches | 476 s | |
+| end to end | 17 min 42 s | not measured |
+
+The Charlie bench takes about 63 s of CPU at tt and 76 s at ss
+(doc/reports/charlie.rst).
 
 ## Budget
 
