@@ -11,27 +11,44 @@ in this project's terms.
 
 | Cell | What it is | Width | State |
 |---|---|---|---|
-| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | drawn, characterised and routed in the block; signed off for the drawn and model checks; its Charlie rows pass at tt and ss |
-| sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | drawn, characterised and routed in the block; signed off for the drawn and model checks |
-| sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | drawn, characterised and routed in the block; signed off for the drawn and model checks |
-| sw_tapcap | tap and end cap | 0.96 um | drawn, and the block's end cap; signed off for the drawn checks; area only in Liberty |
-| sw_ring17c, sw_ring17l, sw_ring17r | study rings of 17 sw_cstage, sw_norl or sw_norr, folded into rows of 9 and 8; blocks with pins Y0, VDD and VSS | 123.36 um, two rows | tiled by magic/tile.tcl; signed off for drc, lvs, pex and lef; their ring benches pass at tt and ss |
+| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | Signed off for the drawn and model checks, characterised, and routed in the block. Its Charlie rows pass at tt and ss. |
+| sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | Signed off for the drawn and model checks, characterised, and routed in the block. |
+| sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | Signed off for the drawn and model checks, characterised, and routed in the block. |
+| sw_tapcap | tap and end cap | 0.96 um | Signed off for the drawn checks, and the block's end cap. Its Liberty gives area only. |
+| sw_ring17c, sw_ring17l, sw_ring17r | study rings of 17 sw_cstage, sw_norl or sw_norr, folded into rows of 9 and 8; blocks with pins Y0, VDD and VSS | 123.36 um, two rows | Tiled by magic/tile.tcl and signed off for drc, lvs, pex and lef. Their ring benches pass at tt and ss. |
 
 Everything else the plan names is listed in signoff/pending until it is built.
 Datasheets are in doc/cells; doc/cells/study_rings.rst describes the three
 rings, doc/reports/rings.rst gives the 400-lap study of their intervals, and
-doc/reports/charlie.rst the Charlie diagram of sw_cstage. Liberty for the specification's corners is in
-lib/tt and lib/ss, on the kit's grid and in its units, and the Verilog models
-in verilog/ carry the typical corner's delays. doc/block.rst describes the
-routed block, sw_block, in which the stages share rows with the kit's cells.
+doc/reports/charlie.rst the Charlie diagram of sw_cstage. Liberty for the
+specification's corners is in lib/tt and lib/ss, on the kit's grid and in its
+units, and the Verilog models in verilog/ carry the typical corner's delays.
+doc/block.rst describes the routed block, sw_block, in which the stages share
+rows with the kit's cells.
 
-## Tools
+## Set-up
 
-The build needs the IHP SG13G2 kit under $PDK_ROOT, xschem, Magic, netgen,
-ngspice, KLayout, tclsh with tcllib, the OpenROAD flow under $FLOW_HOME with
-openroad and yosys, and `signoff`, the project's sign-off command. signoff judges what the build made and builds nothing; its last line
-is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
-that everything still failing is on the pending list, signoff/pending.
+A new machine needs these before the first command:
+
+| What | Where it comes from |
+|---|---|
+| IHP SG13G2 kit | `PDK_ROOT` names the folder that holds ihp-sg13g2 (its models, Magic, netgen, KLayout and xschem set-up) |
+| OpenROAD flow | `FLOW_HOME` names the flow folder of OpenROAD-flow-scripts with its ihp-sg13g2 platform; `openroad` and `yosys` on PATH |
+| `signoff` | the project's sign-off command, on PATH; it comes with the machine, not from this repository or a package |
+| Python with klayout and numpy | `PYTHON_EXE`, or python3, for the kit's cell reader and the numpy cross-checks |
+| xschem, Magic, netgen, ngspice, KLayout, iverilog, tclsh with tcllib | Debian packages |
+
+`.ci/run` installs what it can: the Debian packages of any of tclsh, make,
+patch, rsync, coreutils, git, time, magic, netgen, xschem, ngspice, klayout,
+iverilog and tcllib that it does not find, and klayout and numpy with pip
+for `PYTHON_EXE` if that Python lacks them. It stops with a message when
+signoff, openroad, yosys, the flow's ihp-sg13g2 platform or the kit is
+missing, since no package holds them. xschem writes no netlist without a
+writable HOME holding .xschem, so the Makefile makes that folder.
+
+signoff judges what the build made and builds nothing. Its last line is its
+verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+everything still failing is on the pending list, signoff/pending.
 
 ## Commands
 
@@ -44,7 +61,10 @@ On a fresh machine, from the repository root:
 rings, extracts the rings with `signoff extract`, runs each ring for ten laps
 at tt with bench/ring.tcl and prints their intervals, lap times and drift side
 by side, then the pending list. `make check` is the test command; CI runs it
-through `.ci/run`, which first installs what is missing. `make study` runs the
+through `.ci/run`, which first installs what is missing. The unit tests print
+their known failures under Misses: tests/misses lists them, a test and its
+reason a line, and they do not fail the run; a listed test that starts to
+pass is reported, so that its line can go. `make study` runs the
 400-lap study of the rings at both corners outside CI and rewrites
 doc/reports/rings.rst and its plots; its run at commit 0219e53 took 51
 minutes, six ngspice runs side by side on eight cores. `make charlie` runs
@@ -69,9 +89,10 @@ signoff's rebuilt check compares build/lib with lib/.
 
 char/char.tcl runs one ngspice process a core (`nproc`), each on its own run
 folder and one slew of the grid, and prints its CPU and wall time by corner.
-`.ci/run` prints the wall time of each step. In the CI run of commit 92c0819
-on a clean clone, limited to two cores by taskset while another clone ran
-`make ring17` and `make check` on four other cores:
+`.ci/run` prints the wall time of each step. These are from
+`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 92c0819
+with an empty HOME, while another clone ran `make ring17` and `make check` on
+four other cores of the same eight-core machine:
 
 | Step | Wall | CPU |
 |---|---|---|
@@ -104,8 +125,10 @@ weigh most in short runs.
 The two-lap runs are `taskset -c 0,1 tclsh bench/study.tcl -laps 2` at commit
 b154499, two runs side by side; a repeat on two other cores gave from 33 % less
 to 53 % more a ring, so on this shared host the figure is good to about a
-half. The CI run is that of commit fd6b930 above, where the six ring runs took
-309 s of CPU in all, 5.1 minutes against the plan's 8. The study is
+half. The CI-run column is the ring benches' cpu_per_lap_s from
+`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit fd6b930,
+where the six ring runs took 309 s of CPU in all, 5.1 minutes against the
+plan's 8. The study is
 doc/reports/rings.rst, six runs side by side on eight cores.
 
 ## Layout of the repository
