@@ -1,6 +1,3 @@
-# Off current per um of width against channel length, the measured reason for
-# the channel lengths in sw_cstage. Writes doc/reports/channel_length.rst.
-
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] page.tcl]
 
@@ -10,9 +7,7 @@ namespace eval channel_length {
     variable lengths {0.13 0.3 0.5 1.0}
 }
 
-# One off device a point, each {device length width} in um, with a 0 V probe
-# in its drain. The NMOS drain sits at the supply, the PMOS source, gate and
-# bulk at the supply with the drain at ground.
+# off devices with drain probes
 proc channel_length::deck {corner points} {
     set lines [list "* off current against channel length, $corner"]
     lappend lines [ngspice::header $corner]
@@ -48,9 +43,7 @@ proc channel_length::deck {corner points} {
     return [join $lines \n]\n
 }
 
-# Drain currents off_1 to off_COUNT from ngspice's output, in A. Any error line,
-# a missing, repeated, garbled or non-positive value, or an analysis at another
-# temperature fails the whole run.
+# drain currents, in A
 proc channel_length::parse {text count temperature} {
     set values [dict create]
     set analyses {}
@@ -98,7 +91,7 @@ proc channel_length::parse {text count temperature} {
     return $currents
 }
 
-# off current per um of width, in pA, for each point
+# off current, pA per um
 proc channel_length::measure {corner points folder} {
     file mkdir $folder
     set deck [file join $folder $corner.cir]
@@ -125,7 +118,7 @@ proc channel_length::picoamps {value} {
     return [format %.2f $value]
 }
 
-# rising or falling with length, in words
+# trend with length, in words
 proc channel_length::trend {device corner figures} {
     variable lengths
     set first [dict get $figures $corner $device [lindex $lengths 0]]

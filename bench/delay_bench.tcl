@@ -1,6 +1,3 @@
-# bench/delay.sp run from another bench, for the corner's nominal gate delay
-# and stage delays
-
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval delaybench {
@@ -8,7 +5,7 @@ namespace eval delaybench {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# the delay bench after our title and includes
+# delay deck with our includes
 proc delaybench::deck {title includes} {
     variable root
     set channel [open [file join $root bench delay.sp]]
@@ -21,7 +18,7 @@ proc delaybench::deck {title includes} {
     return [join $lines \n]\n[join [lrange [split $bench \n] 1 end] \n]
 }
 
-# Run it in folder/delay and return what ngspice printed.
+# run in folder/delay
 proc delaybench::run {folder title includes} {
     set run [file join $folder delay]
     file delete -force $run
@@ -32,7 +29,7 @@ proc delaybench::run {folder title includes} {
     return [lindex [dict get [ngspice::pool [list [list $run delay.cir]] 1] $run] 0]
 }
 
-# a positive figure that the delay bench printed once
+# one positive printed figure
 proc delaybench::figure {name output} {
     variable number
     ngspice::check $output

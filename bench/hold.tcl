@@ -27,15 +27,15 @@ proc hold::deck {header netlist} {
 }
 
 if {[catch {
-    set dir $env(SIGNOFF_DIR)
+    set folder $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
 
-    set deck [file join $dir hold.spice]
+    set deck [file join $folder hold.spice]
     set channel [open $deck w]
     puts -nonewline $channel [hold::deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
     close $channel
 
-    set values [hold::parse [hold::simulate $dir hold.spice] $vdd]
+    set values [hold::parse [hold::simulate $folder hold.spice] $vdd]
     set errors [hold::errors $values $vdd]
     set worst [hold::worst $errors]
     set leakage [hold::leakage $values $vdd]
@@ -45,7 +45,7 @@ if {[catch {
     exit 1
 }
 
-# report
+# hold report
 dict for {state value} $values {
     puts [format "state %s: Y at %.7f V, %.3g %% of VDD from its rail, leakage %.4g nW" \
         $state [dict get $value y] [dict get $errors $state] [dict get $leakage $state]]

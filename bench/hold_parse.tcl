@@ -1,5 +1,5 @@
 namespace eval hold {
-    # hold states: name, F, R, held rail
+    # hold states: F, R, rail
     variable states {
         f1r1_y0 {1 1 0}
         f1r1_y1 {1 1 1}
@@ -7,22 +7,23 @@ namespace eval hold {
         f0r0_y1 {0 0 1}
     }
 
-    # ngspice exits 0 after a failed operating point, so these lines void a run
+    # Void a run on these lines, because ngspice exits 0 after a failed
+    # operating point.
     variable failures {(?i)\merror|simulation\(s\) aborted|doAnalyses:|solution failed}
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # ngspice run
-proc hold::simulate {dir deck {program ngspice}} {
+proc hold::simulate {folder deck {program ngspice}} {
     set here [pwd]
-    cd $dir
+    cd $folder
     try {
         set status [catch {exec {*}$program -b $deck 2>@1} output options]
     } finally {
         cd $here
     }
-    set log [file join $dir [file rootname [file tail $deck]].log]
+    set log [file join $folder [file rootname [file tail $deck]].log]
     set channel [open $log w]
     puts $channel $output
     close $channel
@@ -37,7 +38,7 @@ proc hold::simulate {dir deck {program ngspice}} {
     return $output
 }
 
-# held Y and supply current of each state
+# held Y and supply current
 proc hold::parse {output vdd} {
     variable states
     variable failures
@@ -73,13 +74,13 @@ proc hold::parse {output vdd} {
         if {![regexp $number $text]} {
             error "state $state: $label is '$text', not a number"
         }
-        # Scan rather than expr, which reads a leading zero as octal.
+        # Scan, not expr, which reads a leading zero as octal.
         scan $text %g value
         if {$key eq "y" && ($value < $low || $value > $high)} {
             error "state $state: Y at $text V is outside $low to $high V"
         }
-        # The branch current flows into the source, so a supply that feeds
-        # the cell prints a negative current.
+        # Negate the current: ngspice's branch current flows into the source,
+        # so a supply that feeds the cell prints a negative one.
         if {$key eq "current"} {
             if {$value >= 0} {
                 error "state $state: supply current $text A does not flow out of the supply"
@@ -99,7 +100,7 @@ proc hold::parse {output vdd} {
     return $values
 }
 
-# distance from the held rail, percent of supply
+# distance from the rail, %
 proc hold::errors {values vdd} {
     variable states
     scan $vdd %g supply
@@ -111,7 +112,7 @@ proc hold::errors {values vdd} {
     return $result
 }
 
-# supply power of each state, nW
+# supply power, nW
 proc hold::leakage {values vdd} {
     scan $vdd %g supply
     set result [dict create]
@@ -131,8 +132,8 @@ proc hold::mean {figures} {
 
 proc hold::worst {errors} {
     set worst ""
-    dict for {state pct} $errors {
-        if {$worst eq "" || $pct > [dict get $errors $worst]} {
+    dict for {state value} $errors {
+        if {$worst eq "" || $value > [dict get $errors $worst]} {
             set worst $state
         }
     }

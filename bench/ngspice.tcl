@@ -1,12 +1,9 @@
-# ngspice runs outside signoff: the kit's models at the specification's
-# corners, a .spiceinit of our own, and one run folder a run.
-
 namespace eval ngspice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # ngspice exits 0 after these, so each of them voids a run. An .ic on a
-    # node that is not there is only a warning, and would start a bench from
-    # another state.
+    # Void a run on any of these, because ngspice exits 0 after them. An .ic on
+    # a missing node is only a warning, and the bench would start from another
+    # state.
     variable failures {(?i)\merror\M|\maborted\M|\mfailed\M|timestep too small|too many iterations|singular matrix|IC on non-existent node}
 }
 
@@ -26,8 +23,7 @@ proc ngspice::kit {} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2]
 }
 
-# The corners come from the locked specification, so that they are given once:
-# {name {process P supply V temperature T}} for each [[corner]] in it.
+# Read the corners from the locked specification, so that they are given once.
 proc ngspice::corners {{path ""}} {
     variable root
     if {$path eq ""} {
@@ -55,7 +51,7 @@ proc ngspice::corners {{path ""}} {
     return $corners
 }
 
-# model lines, temperature and vdd of one corner
+# deck header of one corner
 proc ngspice::header {corner} {
     set corners [corners]
     if {![dict exists $corners $corner]} {
@@ -69,7 +65,7 @@ proc ngspice::header {corner} {
         ".param vdd=[dict get $setting supply]"] \n]
 }
 
-# .spiceinit with the kit's OSDI models and one thread
+# .spiceinit, one thread
 proc ngspice::spiceinit {folder} {
     set channel [open [file join [kit] libs.tech ngspice .spiceinit]]
     set lines [split [read $channel] \n]
@@ -91,10 +87,8 @@ proc ngspice::spiceinit {folder} {
     close $channel
 }
 
-# Run a command in a run folder with our .spiceinit and the given environment,
-# writing its output to the log there too. ngspice reads .spiceinit from
-# SPICE_USERINIT_DIR and from its working folder, so both name the run folder,
-# and both are put back afterwards.
+# Point both SPICE_USERINIT_DIR and the working folder at the run folder,
+# because ngspice reads .spiceinit from each; both are put back afterwards.
 proc ngspice::run {folder log command {environment {}}} {
     set folder [file normalize $folder]
     spiceinit $folder
@@ -131,7 +125,7 @@ proc ngspice::run {folder log command {environment {}}} {
     return $output
 }
 
-# one worker a core that this process may use
+# one worker a core
 proc ngspice::workers {} {
     if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
         error "cannot count the cores: $count"
@@ -139,7 +133,7 @@ proc ngspice::workers {} {
     return $count
 }
 
-# CPU seconds of the children that this process has waited for
+# CPU of waited-for children
 proc ngspice::children_cpu {} {
     variable ticks
     if {![info exists ticks]} {
@@ -148,15 +142,13 @@ proc ngspice::children_cpu {} {
     set channel [open /proc/[pid]/stat]
     set text [read $channel]
     close $channel
-    # cutime and cstime, counted from the field after the command name
+    # Count cutime and cstime from the last ")", because the command name may
+    # hold spaces.
     set fields [regexp -all -inline {\S+} [string range $text [string last ) $text]+1 end]]
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
 }
 
-# Run decks side by side, each in its own run folder, with at most workers
-# runs at a time. runs is a list of {folder deck}; the result is a dict of
-# folder -> {output cpu_seconds}. A run that fails fails the whole pool once
-# the others have ended.
+# decks side by side
 proc ngspice::pool {runs {workers ""}} {
     variable pool
     if {$workers eq ""} {
@@ -198,7 +190,8 @@ proc ngspice::collect {channel folder deck} {
     append pool(output,$channel) [read $channel]
     if {![eof $channel]} return
 
-    # Close blocking, so that the child is waited for and its status seen.
+    # Close in blocking mode: a non-blocking close neither waits for the child
+    # nor reports its status.
     fconfigure $channel -blocking 1
     set before [children_cpu]
     set failed [catch {close $channel} message]

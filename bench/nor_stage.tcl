@@ -1,6 +1,3 @@
-# Set and reset delay of sw_norl and sw_norr against the wait before the F
-# edge, on the schematic netlists. Writes doc/reports/nor_stage.rst.
-
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] page.tcl]
 
@@ -12,7 +9,7 @@ namespace eval nor_stage {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# figure names in the order the deck prints them
+# figure names, deck order
 proc nor_stage::names {} {
     variable cells
     variable waits
@@ -28,8 +25,7 @@ proc nor_stage::names {} {
     return $names
 }
 
-# bench/nor.sp after the corner's models, the schematic netlists and the kit's
-# cells
+# NOR deck of one corner
 proc nor_stage::deck {corner} {
     variable root
     variable cells
@@ -54,7 +50,7 @@ proc nor_stage::deck {corner} {
     return [join $lines \n]\n$bench
 }
 
-# one corner in a fresh run folder; ngspice's output is also in nor.log there
+# one corner, fresh run folder
 proc nor_stage::simulate {corner folder} {
     file delete -force $folder
     file mkdir $folder
@@ -64,9 +60,7 @@ proc nor_stage::simulate {corner folder} {
     ngspice::run $folder nor.log {ngspice -b nor.cir}
 }
 
-# Figures from ngspice's output, as a dict. Any error line, a missing, repeated,
-# garbled or non-finite figure, or an analysis at another temperature fails the
-# whole run.
+# figures from ngspice's output
 proc nor_stage::parse {text temperature} {
     variable number
     set names [names]
@@ -116,7 +110,7 @@ proc nor_stage::measure {corner folder} {
     parse $output [dict get [ngspice::corners] $corner temperature]
 }
 
-# short commit, and whether tracked files differ from it
+# changes to tracked files
 proc nor_stage::tracked_changes {status} {
     foreach line [split $status \n] {
         if {[string trim $line] ne "" && ![string match {\?\?*} $line]} {
@@ -139,7 +133,7 @@ proc nor_stage::nanoseconds {picoseconds} {
     format %g [expr {$picoseconds / 1000.0}]
 }
 
-# A figure rises, falls or stays at the precision the page prints it with.
+# movement at printed precision
 proc nor_stage::movement {from to format unit} {
     set from [format $format $from]
     set to [format $format $to]
@@ -150,7 +144,7 @@ proc nor_stage::movement {from to format unit} {
     return "$verb from $from to $to $unit"
 }
 
-# what one corner shows, in words
+# one corner's findings, in words
 proc nor_stage::findings {corner values} {
     variable cells
     variable waits
@@ -282,7 +276,7 @@ proc nor_stage::main {} {
     variable root
     variable script
 
-    # corners side by side, one ngspice process each
+    # corners side by side
     set runs [dict create]
     foreach corner [dict keys [ngspice::corners]] {
         dict set runs $corner [open |[list [info nameofexecutable] $script $corner 2>@1]]
@@ -300,7 +294,7 @@ proc nor_stage::main {} {
         error [join $failures \n]
     }
 
-    # figures
+    # figures of each corner
     set figures [dict create]
     dict for {corner setting} [ngspice::corners] {
         set log [file join $root build nor_stage $corner nor.log]
@@ -324,7 +318,7 @@ proc nor_stage::main {} {
     puts "wrote [file join doc reports nor_stage.rst]"
 }
 
-# one corner's ngspice run, started by main
+# one corner, run by main
 proc nor_stage::corner {corner} {
     variable root
     set start [clock milliseconds]

@@ -1,10 +1,9 @@
-# Shared pieces of the generated report pages
-
+# report page helpers
 namespace eval page {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# the commit that a page was written at
+# commit of the page
 proc page::revision {} {
     variable root
     set commit [exec git -C $root rev-parse --short HEAD]

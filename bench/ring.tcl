@@ -7,13 +7,13 @@ namespace eval ring {
     variable tokens 3
     variable ports {Y0 VDD VSS}
 
-    # guard on the run length, in nominal gate delays a stage
+    # run guard, gate delays a stage
     variable stage_gates 20
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# token places, as evenly as the ring allows
+# evenly spread token places
 proc ring::places {stages count} {
     if {![string is integer -strict $count] || $count < 1 || $count >= $stages} {
         error "a ring of $stages stages cannot start with $count tokens"
@@ -28,7 +28,7 @@ proc ring::places {stages count} {
     return $places
 }
 
-# stages holding a token: Y[i] equals Y[i+1]
+# stages holding a token
 proc ring::holding {levels} {
     set stages [llength $levels]
     set places {}
@@ -40,7 +40,7 @@ proc ring::holding {levels} {
     return $places
 }
 
-# Y levels with tokens at the given stages and Y0 low
+# Y levels, Y0 low
 proc ring::levels {stages places} {
     set wanted [lsort -integer -unique $places]
     if {[llength $wanted] != [llength $places]} {
@@ -63,9 +63,9 @@ proc ring::levels {stages places} {
     return $levels
 }
 
-# Node names, the only place that knows them. Stage 0's output is the ring's
-# port, so it takes the net name of the instance line; the extracted ring is
-# flat, with each stage's inner nets named x5_yb.
+# Name the nodes here only. Stage 0's Y is the ring's port, so it takes the
+# net name of the instance line; the extracted ring is flat, with inner nets
+# named like x5_yb.
 proc ring::node {stage net} {
     if {$net eq "y"} {
         return [expr {$stage == 0 ? "v(y0)" : "v(xring.y$stage)"}]
@@ -94,7 +94,7 @@ proc ring::read_text {paths} {
     return $text
 }
 
-# body of one subcircuit, continuation lines joined: {ports lines}
+# subcircuit ports and lines
 proc ring::subckt {text cell} {
     set joined [regsub -all {\n\+} $text " "]
     set inside 0
@@ -128,7 +128,7 @@ proc ring::check_ports {text cell} {
     }
 }
 
-# Tokens are placed on each stage's yb, so the ring must name it.
+# named yb for the tokens
 proc ring::check_nets {text cell} {
     foreach line [lindex [subckt $text $cell] 1] {
         if {[regexp -nocase {(^|\s)x0_yb(\s|$)} $line]} {
@@ -138,7 +138,7 @@ proc ring::check_nets {text cell} {
     error "$cell has no net x0_yb to place a token on"
 }
 
-# ring transient, laps counted by stage 0's edges
+# ring transient deck
 proc ring::deck {cell laps gate_ps vdd includes} {
     variable stages
     variable tokens
@@ -160,7 +160,7 @@ proc ring::deck {cell laps gate_ps vdd includes} {
     }
     lappend lines "" "vdd VDD 0 {vdd}" "vss VSS 0 0" "xring Y0 VDD VSS $cell" ""
 
-    # tokens
+    # token initial conditions
     foreach level $levels i [intervals::indices $stages] {
         set y [expr {$level ? $vdd : 0}]
         set yb [expr {$level ? 0 : $vdd}]
@@ -168,7 +168,9 @@ proc ring::deck {cell laps gate_ps vdd includes} {
     }
     lappend lines "" ".save [join $nodes]" ""
 
-    # run until every token has done its laps
+    # Stop by counting stage 0's crossings, not by time. Each stop is set again
+    # in the other sense, because a condition that still holds would stop
+    # ngspice again at once.
     set up [expr {[lindex $levels 0] ? "<" : ">"}]
     set down [expr {$up eq ">" ? "<" : ">"}]
     set y0 [lindex $nodes 0]
@@ -194,7 +196,7 @@ proc ring::deck {cell laps gate_ps vdd includes} {
     return [join $lines \n]\n
 }
 
-# numpy reading: {passages pairs}
+# numpy reading's output
 proc ring::xcheck_read {output} {
     variable number
     set passages ""
@@ -206,10 +208,10 @@ proc ring::xcheck_read {output} {
             set passages $count
             continue
         }
-        if {[regexp {^pair (\d+) = (\S+) (\S+) (\S+)$} $line -> index a b c]
+        if {[regexp {^pair (\d+) = (\S+) (\S+) (\S+)$} $line -> index first second third]
                 && $index == [llength $pairs]
-                && [regexp $number $a] && [regexp $number $b] && [regexp $number $c]} {
-            lappend pairs [list [scan $a %g] [scan $b %g] [scan $c %g]]
+                && [regexp $number $first] && [regexp $number $second] && [regexp $number $third]} {
+            lappend pairs [list [scan $first %g] [scan $second %g] [scan $third %g]]
             continue
         }
         error "unparsed line from ring_xcheck: $line"
@@ -220,7 +222,7 @@ proc ring::xcheck_read {output} {
     return [list $passages $pairs]
 }
 
-# largest difference over every interval of every pair, ps
+# largest interval difference, ps
 proc ring::xcheck_ps {ours theirs} {
     if {[llength $ours] != [llength $theirs]} {
         error "the extractor found [llength $ours] lap pairs and ring_xcheck [llength $theirs]"
@@ -233,8 +235,8 @@ proc ring::xcheck_ps {ours theirs} {
         if {[llength $mine] != [llength $other]} {
             error "pair $pair has [llength $mine] intervals in the extractor and [llength $other] in ring_xcheck"
         }
-        foreach a $mine b $other {
-            set largest [expr {max($largest, abs($a - $b))}]
+        foreach interval $mine reading $other {
+            set largest [expr {max($largest, abs($interval - $reading))}]
         }
     }
     return $largest
@@ -259,8 +261,7 @@ proc ring::xcheck {raw vdd node} {
     return [xcheck_read $output]
 }
 
-# Compare the extractor's pairs with the numpy reading: {xcheck_ps problems
-# failed}, xcheck_ps empty when it could not be computed.
+# extractor against numpy reading
 proc ring::cross_check {analysis raw vdd} {
     variable stages
     variable tokens
@@ -270,8 +271,9 @@ proc ring::cross_check {analysis raw vdd} {
         set pairs [dict get $analysis pairs]
     }
     if {[dict get $analysis tokens] != $tokens || [llength [dict get $analysis anomalies]]} {
-        # The numpy reading assumes the tokens cycle at stage 0, which no longer
-        # holds, so the tokens row fails on its value rather than the whole bench.
+        # Skip the cross-check when the ring lost or gained tokens: the numpy
+        # reading assumes that they cycle at stage 0. The tokens row then fails
+        # on its value, not the whole bench.
         lappend problems "no cross-check: the ring did not keep its $tokens tokens"
         return [list "" $problems 0]
     }
@@ -293,14 +295,14 @@ proc ring::mean {values} {
     expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
 }
 
-# figures in print order, those that could not be computed left out
+# figures in print order
 proc ring::figures {analysis read gate_ps cpu xcheck_ps} {
     set figures [dict create tokens [dict get $analysis tokens]]
     if {[dict exists $analysis laps]} {
         dict set figures laps [dict get $analysis laps]
     }
-    # Fixed decimals: the two readings agree to rounding, and signoff takes a
-    # figure like 4e-06 ps for one that lost its unit's prefix.
+    # Print fixed decimals: the two readings agree to rounding, and signoff
+    # takes a figure like 4e-06 ps for one that lost its unit's prefix.
     if {$xcheck_ps ne ""} {
         dict set figures xcheck_ps [format %.4f $xcheck_ps]
     }
@@ -352,7 +354,7 @@ proc ring::figures {analysis read gate_ps cpu xcheck_ps} {
     return $figures
 }
 
-# Problems go out without '=', because signoff reads every "name = number"
+# Print problems without '=', because signoff reads every "name = number"
 # line as a figure.
 proc ring::report {problems figures} {
     set text ""
@@ -371,8 +373,7 @@ proc ring::write {path text} {
     close $channel
 }
 
-# One bench run: the delay bench, then the ring. Returns the problems, the
-# figures and whether the run failed.
+# one bench run
 proc ring::measure {cell laps corner folder vdd header netlists} {
     variable stages
 
@@ -387,7 +388,7 @@ proc ring::measure {cell laps corner folder vdd header netlists} {
         error "$gate_ps, see [file join $folder delay delay.log]"
     }
 
-    # ring
+    # ring run
     set run [file join $folder ring]
     file delete -force $run
     file mkdir $run
@@ -397,14 +398,14 @@ proc ring::measure {cell laps corner folder vdd header netlists} {
         error "$message, see [file join $run ring.log]"
     }
 
-    # intervals
+    # interval analysis
     set raw [file join $run ring.raw]
     set read [intervals::read $raw [y_nodes $stages] $vdd]
     set analysis [intervals::analyse $read $vdd $gate_ps $laps]
     write [file join $run analysis.dict] $analysis\n
     write [file join $run ring.svg] [intervals::svg [list [list "$cell at $corner" $analysis]]]
 
-    # cross-check
+    # numpy cross-check
     lassign [cross_check $analysis $raw $vdd] xcheck_ps problems failed
     return [list $problems [figures $analysis $read $gate_ps $cpu $xcheck_ps] $failed]
 }

@@ -87,8 +87,7 @@ proc study::folder {cell corner} {
     file join $root build study ${cell}_$corner
 }
 
-# Run bench/ring.tcl on each {cell corner}, at most workers at a time.
-# Returns a dict of {cell corner} -> {status output seconds}.
+# ring benches side by side
 proc study::run_all {runs settings workers} {
     variable root
     variable state
@@ -138,7 +137,7 @@ proc study::collect {channel run} {
     incr state(running) -1
 }
 
-# printed figures, and the plain lines beside them
+# figures and plain lines
 proc study::figures {output} {
     set figures [dict create]
     set notes {}
@@ -166,7 +165,7 @@ proc study::cell_text {figures name format} {
     format $format $value
 }
 
-# the rings side by side, a column a ring and corner
+# one column a run
 proc study::table {settings results} {
     variable rows
 

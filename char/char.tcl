@@ -1,7 +1,3 @@
-# Liberty of the swdraft cells at each corner of the specification, from the
-# netlists that signoff extract writes:
-#   tclsh char/char.tcl OUTPUT CELL...
-
 namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -10,7 +6,7 @@ source [file join $char::root char deck.tcl]
 source [file join $char::root char measure.tcl]
 source [file join $char::root char liberty.tcl]
 
-# a ring stage has F, R and Y
+# ring stage: F, R, Y
 proc char::is_stage {ports} {
     return [expr {"F" in $ports && "R" in $ports && "Y" in $ports}]
 }
@@ -33,7 +29,7 @@ proc char::write {path text} {
     close $channel
 }
 
-# names of the measures that deck::row writes for one point
+# measure names of one point
 proc char::names {point} {
     set names {}
     foreach event $deck::events k [deck::range 1 [expr {[llength $deck::events] + 1}]] {
@@ -46,7 +42,7 @@ proc char::names {point} {
     return $names
 }
 
-# timing sense of an arc from the edges: the input's new level and Y's edge
+# timing sense of an arc
 proc char::sense {level edge} {
     if {$level ni {0 1} || $edge ni {rise fall}} {
         error "no sense for input level '$level' and Y edge '$edge'"
@@ -54,8 +50,7 @@ proc char::sense {level edge} {
     return [expr {($level == 1) == ($edge eq "rise") ? "positive_unate" : "negative_unate"}]
 }
 
-# Tables of a stage from the grid runs: arcs, output and input energy, and
-# input capacitance
+# tables of one stage
 proc char::tables {values slews loads vdd} {
     set arcs {}
     set power [dict create]
@@ -79,16 +74,22 @@ proc char::tables {values slews loads vdd} {
                 set times [deck::times $slew $load]
                 set span [expr {[lindex $times $k] - [lindex $times $k-1]}]
 
-                # Y must have settled before the next event starts
+                # Check that Y settled within the deck's wait: at most 2 % of VDD
+                # from its rail when the next event starts, so that no more than
+                # 2 % of the load's C*VDD^2 lands in the next event's energy.
                 set held [dict get $values held_$name]
                 set level [expr {[lindex [split [lindex $deck::states $k-1] &] end] eq "Y" ? 1 : 0}]
                 if {abs($held - $level * $vdd) > 0.02 * $vdd} {
                     error "Y is at $held V at the end of event $k at slew $slew, load $load: it had not settled"
                 }
 
-                # charge from the supply beyond its standing current
+                # supply charge less standing current
                 set drawn [expr {-([dict get $values supply_$name] - [dict get $values standing_$name] * $span)}]
                 set joules [expr {$drawn * $vdd}]
+                # Take the C*VDD^2 that VDD puts into the load off a Y rise; a
+                # fall draws nothing from VDD for the load. Liberty's internal
+                # power leaves that energy to STA's switching power, and
+                # signoff's arcs check counts energy the same way.
                 if {[llength $arc] && [lindex $arc 1] eq "rise"} {
                     set joules [expr {$joules - $load * $vdd * $vdd}]
                 }
@@ -116,7 +117,7 @@ proc char::tables {values slews loads vdd} {
             lappend arcs [list $related $out $when $sense $delays $transitions]
             dict set power $related $out $energies
         } else {
-            # Y holds: the input's own energy, at the lightest load
+            # input energy, lightest load
             dict set energy $pin $edge [lmap row $energies {lindex $row 0}]
         }
     }
@@ -132,7 +133,7 @@ proc char::tables {values slews loads vdd} {
     return [dict create arcs $arcs power $power pins $pins]
 }
 
-# nets of the first point at the end of the event that first leaves each hold state
+# hold-state start points
 proc char::hold_starts {values nets} {
     set starts [dict create]
     foreach state $deck::states k [deck::range 1 [expr {[llength $deck::events] + 1}]] {
@@ -146,7 +147,7 @@ proc char::hold_starts {values nets} {
     return $starts
 }
 
-# leakage of each hold state from the operating points; the state must hold
+# leakage of each hold state
 proc char::leakage {text starts vdd} {
     set names {}
     foreach point [deck::range [dict size $starts]] {
@@ -158,6 +159,9 @@ proc char::leakage {text starts vdd} {
     dict for {state start} $starts {
         set want [expr {[lindex [split $state &] end] eq "Y" ? $vdd : 0.0}]
         set volts [dict get $values v(y_$point)]
+        # Fail a state whose operating point has Y more than 10 % of VDD from
+        # its rail: the state was lost, and the current is not its leakage. 10 %
+        # is the band of signoff's logic check and of the hold_cstage limit.
         if {abs($volts - $want) > 0.1 * $vdd} {
             error "the operating point of $state has Y at $volts V"
         }
@@ -218,7 +222,7 @@ proc char::main {arguments} {
         set cpu 0.0
         set results [ngspice::pool $runs $workers]
 
-        # tables, then the hold states' operating points
+        # tables and hold operating points
         set tables [dict create]
         set runs {}
         dict for {cell stage} $stages {
@@ -252,7 +256,7 @@ proc char::main {arguments} {
         }
         set holds [ngspice::pool $runs $workers]
 
-        # library
+        # Liberty of the corner
         set library [dict create]
         foreach cell $cells {
             set entry [dict create area [area $cell]]

@@ -1,18 +1,11 @@
-# Decks of the characteriser: transients of a stage over the grid, one deck a
-# slew, and an operating point for its hold states
-
 namespace eval deck {
-    # The other input settles this long before each measured edge starts, and
-    # longer under heavy loads, so that Y has settled too: 5 ns, and 40 ns for
-    # each pF of load. signoff's re-simulation waits 2 ns at light loads and
-    # about 20 ns at the heaviest, and the Left stages' delay moves by under
-    # 1 % over such spans as K decays.
+    # Wait 5 ns, and 40 ns more for each pF of load, before each edge, so that
+    # Y has settled too. signoff's re-simulation waits 2 ns to about 20 ns, and
+    # the Left stages' delay moves by under 1 % over such spans as K decays.
     variable settle 5e-9
     variable settle_per_farad 4e4
 
-    # Input edges in order, from F low and R high (Y high). Each is the pin, its
-    # new level and the arc it makes: related pin, edge of Y and the when
-    # condition, or nothing where Y holds.
+    # input edges from F=0, R=1
     variable events {
         {R 0 {}}
         {F 1 {F fall !R}}
@@ -24,14 +17,14 @@ namespace eval deck {
         {F 0 {F rise R}}
     }
 
-    # the hold state that each event leaves
+    # hold state after each event
     variable states {!F&!R&Y F&!R&!Y !F&!R&!Y !F&R&Y F&R&Y F&!R&!Y F&R&!Y !F&R&Y}
 
-    # ngspice accuracy, as tight as signoff's own re-simulation
+    # accuracy of signoff's re-simulation
     variable options "klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16"
 }
 
-# {ports} of the .subckt in an extracted netlist, and {internal nets}
+# ports and internal nets
 proc deck::subckt {netlist cell} {
     set channel [open $netlist]
     set text [read $channel]
@@ -52,7 +45,7 @@ proc deck::subckt {netlist cell} {
         if {!$inside} continue
         if {[string tolower [lindex $words 0]] eq ".ends"} break
 
-        # MOS terminals, or the two ends of a capacitor or resistor
+        # device terminals
         switch -regexp -- [lindex $words 0] {
             {^[Xx]} {set terminals [lrange $words 1 4]}
             {^[CcRr]} {set terminals [lrange $words 1 2]}
@@ -70,7 +63,7 @@ proc deck::subckt {netlist cell} {
     return [list $ports [lsort [dict keys $nets]]]
 }
 
-# start of each event and the end of the run, in seconds
+# event start times, in s
 proc deck::times {slew load} {
     variable settle
     variable settle_per_farad
@@ -88,7 +81,7 @@ proc deck::seconds {value} {
     return [format %.6gn [expr {$value * 1e9}]]
 }
 
-# PWL points of one input through the events, in seconds and volts
+# PWL points of one input
 proc deck::points {pin start slew load vdd} {
     variable events
     set ramp [expr {$slew / 0.6}]
@@ -108,8 +101,7 @@ proc deck::source {pin start slew load vdd} {
     return "pwl([join [points $pin $start $slew $load $vdd]])"
 }
 
-# instance line with its ports on the nodes; K nodes and other analog ports
-# stay open
+# instance, analog ports open
 proc deck::instance {name cell ports {suffix ""}} {
     set nodes {}
     foreach port $ports {
@@ -121,10 +113,7 @@ proc deck::instance {name cell ports {suffix ""}} {
     return "$name [join $nodes] $cell"
 }
 
-# Transient deck of one slew over every load: one instance, and one run a
-# load, each with its own sources. Measure names end in the indices of slew
-# and load and the event's number. The run of the lightest load at the first
-# slew also gives the internal nets at the end of each event.
+# transient deck of one slew
 proc deck::row {cell netlist header vdd slews i loads} {
     variable events
     variable options
@@ -162,8 +151,8 @@ proc deck::row {cell netlist header vdd slews i loads} {
             set name ${point}_$k
             set from [seconds $from]
             set to [seconds $to]
-            # The standing current is read just before the next edge starts,
-            # whose first step already draws current through its coupling.
+            # Read the standing current 0.1 ns before the next edge starts: the
+            # edge's first step already draws current through its coupling.
             set before [seconds [expr {[string trimright $to n] * 1e-9 - $lead}]]
             lappend lines \
                 "meas tran supply_$name integ i(vdd) from=$from to=$to" \
@@ -178,6 +167,8 @@ proc deck::row {cell netlist header vdd slews i loads} {
                     "meas tran delay_$name trig v($input) val=$half $sense=1 td=$from targ v(y) val=$half $edge=1 td=$from" \
                     "meas tran transition_$name trig v(y) val=[lindex $marks 0] $edge=1 td=$from targ v(y) val=[lindex $marks 1] $edge=1 td=$from"
             }
+            # Record the internal nets at the first point only: they start the
+            # operating points of the hold states.
             if {$i == 0 && $j == 0} {
                 foreach net $nets {
                     lappend lines "meas tran net_${k}_$net find v(x.$net) at=$to"
@@ -189,13 +180,14 @@ proc deck::row {cell netlist header vdd slews i loads} {
     return [join $lines \n]\n
 }
 
-# Operating-point deck of the hold states, each started from the levels the
-# transient left: states is {state {output volts nets {net volts ...}}}.
+# hold-state operating points
 proc deck::hold {cell netlist header vdd states} {
     lassign [subckt $netlist $cell] ports
     set lines [list "* $cell in its hold states" $header ".include \"$netlist\"" ""]
     set prints {}
     set point 0
+    # Start each state from the levels the transient left, or the operating
+    # point of a bistable stage may settle in the other state.
     dict for {state start} $states {
         set levels [dict create F [expr {[string first !F $state] < 0}] R [expr {[string first !R $state] < 0}]]
         lappend lines "* $state" \

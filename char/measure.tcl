@@ -1,11 +1,6 @@
-# Reading what ngspice printed: measures of the transient and prints of the
-# operating point, each a line "name = value ...".
-
 namespace eval measure {}
 
-# {name value} for each name asked for. A failed measure, an error line, a
-# name that is missing or repeated and a value that is no finite number each
-# fail, so that no gap in a table is ever read as zero.
+# values by name
 proc measure::read {text names} {
     set wanted [dict create]
     foreach name $names {

@@ -1,11 +1,8 @@
-# Draw one slice: magic -dnull -noconsole -rcfile <kit magicrc> magic/build.tcl
-# with CELL and BUILD in the environment.
-
 set cell $env(CELL)
 set build $env(BUILD)
-foreach {var folder} {magdir mag gdsdir gds lefdir lef} {
-    set ::$var [file join $build $folder]
-    file mkdir [set ::$var]
+foreach {name folder} {magdir mag gdsdir gds lefdir lef} {
+    set ::$name [file join $build $folder]
+    file mkdir [set ::$name]
 }
 
 if {[catch {source [file join [file dirname [info script]] $cell.tcl]} message]} {
@@ -13,7 +10,7 @@ if {[catch {source [file join [file dirname [info script]] $cell.tcl]} message]}
     exit 1
 }
 
-# Magic's own rules are a quick first look; the kit's deck in signoff decides
+# Magic's DRC, a first look
 if {$errors > 0} {
     exit 1
 }

@@ -1,4 +1,4 @@
-# sw_norl layout: NOR stage, Left configuration
+# NOR stage, Left configuration
 
 source [file join [file dirname [info script]] nor_stage.tcl]
 

@@ -1,4 +1,4 @@
-# sw_norr layout: NOR stage, Right configuration
+# NOR stage, Right configuration
 
 source [file join [file dirname [info script]] nor_stage.tcl]
 

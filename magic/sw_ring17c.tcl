@@ -1,4 +1,4 @@
-# sw_ring17c layout: the C-element study ring of 17 sw_cstage
+# C-element study ring
 
 source [file join [file dirname [info script]] tile.tcl]
 

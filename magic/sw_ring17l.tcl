@@ -1,4 +1,4 @@
-# sw_ring17l layout: the NOR-Left study ring of 17 sw_norl
+# NOR-Left study ring
 
 source [file join [file dirname [info script]] tile.tcl]
 

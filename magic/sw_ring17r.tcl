@@ -1,4 +1,4 @@
-# sw_ring17r layout: the NOR-Right study ring of 17 sw_norr
+# NOR-Right study ring
 
 source [file join [file dirname [info script]] tile.tcl]
 

@@ -1,7 +1,6 @@
-# sw_tapcap layout: well and substrate ties under the rails, nothing between
-
 source [file join [file dirname [info script]] draw.tcl]
 
+# well and substrate ties only
 draw::start sw_tapcap [expr {$::template::tapcap_sites * $::template::site_width}] 1 2
 property LEFclass "CORE WELLTAP"
 

@@ -4,18 +4,18 @@ namespace eval diagram {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable edges {fall rise}
 
-    # asymptote fit span, in stage delays of half-separation
+    # asymptote fit span, stage delays
     variable fit_from 4
     variable fit_to 10
 
-    # local slope: the points within half a stage delay of 4, each side
+    # local slope window
     variable local_at 4
     variable local_half 0.5
 
-    # fewest points that make a fitted line
+    # fewest points for a fit
     variable fewest 3
 
-    # half-width of the plot's knee panel, stage delays
+    # knee panel half-width
     variable knee_view 1.5
 }
 
@@ -28,12 +28,7 @@ proc diagram::is_number {text} {
     expr {[regexp $number $text] && [scan $text %g value] == 1 && $value == $value && abs($value) != Inf}
 }
 
-# table
-
-# A point table: stage_ps, points, then one line a point of each edge with its
-# index, nominal half-separation in stage delays, and the VDD/2 crossings of F,
-# R and Y in ps. Returns a dict of stage_ps, points and, for each edge, its
-# rows {s_gd tf tr ty} in index order.
+# point table
 proc diagram::parse {text source} {
     variable edges
     set table [dict create]
@@ -127,8 +122,7 @@ proc diagram::read {path} {
     parse $text $path
 }
 
-# Charlie points of an edge: {s_gd s_ps charlie_ps}, with s the half-difference
-# of the F and R arrivals and charlie Y's crossing less their mean
+# Charlie points of an edge
 proc diagram::points {table edge} {
     lmap row [dict get $table $edge] {
         lassign $row s_gd tf tr ty
@@ -144,23 +138,22 @@ proc diagram::line {xs ys} {
     }
     set x_mean [expr {[tcl::mathop::+ 0.0 {*}$xs] / $count}]
     set y_mean [expr {[tcl::mathop::+ 0.0 {*}$ys] / $count}]
-    set sxx 0.0
-    set sxy 0.0
+    set squares 0.0
+    set products 0.0
     foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
-        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+        set squares [expr {$squares + ($x - $x_mean) ** 2}]
+        set products [expr {$products + ($x - $x_mean) * ($y - $y_mean)}]
     }
-    if {$sxx == 0} {
+    if {$squares == 0} {
         fail "the points of a line share one half-separation"
     }
-    set slope [expr {$sxy / $sxx}]
+    set slope [expr {$products / $squares}]
     list $slope [expr {$y_mean - $slope * $x_mean}]
 }
 
-# The points whose nominal half-separation lies from low to high, both
-# included. We choose by the nominal value, not the measured one, because the
-# two drivers' skew moves every measured s by a few ps and would drop a point
-# at the span's edge.
+# Choose the points by their nominal half-separation, not the measured one:
+# the two drivers' skew moves every measured s by a few ps and would drop a
+# point at the span's edge.
 proc diagram::span {points low high} {
     set xs {}
     set ys {}
@@ -183,26 +176,22 @@ proc diagram::fit {points low high side edge} {
     line $xs $ys
 }
 
-# Charlie at a half-separation in ps, interpolated between the points on
-# either side of it
+# Charlie at s, interpolated
 proc diagram::at {points edge s} {
     set sorted [lsort -real -index 1 $points]
     foreach below [lrange $sorted 0 end-1] above [lrange $sorted 1 end] {
-        lassign $below - s1 c1
-        lassign $above - s2 c2
-        if {$s1 <= $s && $s2 >= $s && $s2 > $s1} {
-            return [expr {$c1 + ($c2 - $c1) * ($s - $s1) / ($s2 - $s1)}]
+        lassign $below - s_below charlie_below
+        lassign $above - s_above charlie_above
+        if {$s_below <= $s && $s_above >= $s && $s_above > $s_below} {
+            return [expr {$charlie_below + ($charlie_above - $charlie_below) * ($s - $s_below) / ($s_above - $s_below)}]
         }
     }
     fail "the $edge edge has no points on both sides of s = [format %.4g $s] ps"
 }
 
-# Figures of each edge: the asymptote slopes and intercepts, their crossing,
-# the Charlie magnitude, the local slopes at 4 stage delays, and the delays
-# from the last input at the two ends of the sweep. The magnitude is Charlie
-# at s = 0 less the crossing's value, so it also holds the asymptotes' own
-# rise from the crossing to s = 0 when the forward and reverse delays differ;
-# the knee is Charlie above the crossing at the crossing's own s.
+# Measure the magnitude from the asymptotes' crossing to Charlie at s = 0, so
+# that it also holds their own rise to s = 0 when the forward and reverse
+# delays differ. The knee is Charlie above the crossing at the crossing's s.
 proc diagram::analyse {table} {
     variable edges
     variable fit_from
@@ -213,7 +202,7 @@ proc diagram::analyse {table} {
     foreach edge $edges {
         set points [points $table $edge]
 
-        # asymptotes
+        # the two asymptotes
         lassign [fit $points $fit_from $fit_to positive $edge] slope_pos intercept_pos
         lassign [fit $points [expr {-$fit_to}] [expr {-$fit_from}] negative $edge] slope_neg intercept_neg
         if {abs($slope_pos - $slope_neg) < 1e-9} {
@@ -230,7 +219,7 @@ proc diagram::analyse {table} {
         set local_pos [lindex [fit $points $low $high "local positive" $edge] 0]
         set local_neg [lindex [fit $points [expr {-$high}] [expr {-$low}] "local negative" $edge] 0]
 
-        # far ends: F last at the greatest s, R last at the least
+        # far ends of the sweep
         set rows [lsort -real -index 0 [dict get $table $edge]]
         lassign [lindex $rows end] - tf - ty
         set forward [expr {$ty - $tf}]
@@ -248,11 +237,7 @@ proc diagram::analyse {table} {
     return $result
 }
 
-# plot
-
-# Charlie diagrams in stage delays: a curve an edge and corner, each with its
-# two fitted asymptotes, over the whole sweep and again over the knee.
-# curves is a list of {corner table analysis}.
+# whole sweep and knee panels
 proc diagram::svg {title curves} {
     variable knee_view
 
@@ -263,7 +248,7 @@ proc diagram::svg {title curves} {
     lappend lines "<rect width=\"100%\" height=\"100%\" fill=\"white\"/>"
     lappend lines "<text x=\"[expr {$width / 2}]\" y=\"22\" text-anchor=\"middle\" font-size=\"14\">[plot::escape $title]</text>"
 
-    # sweep limits, rounded out to half a stage delay
+    # sweep limits, half-delay steps
     set x_values {}
     foreach curve $curves {
         lassign $curve corner table
@@ -284,7 +269,7 @@ proc diagram::svg {title curves} {
     join $lines \n
 }
 
-# points of both edges in stage delays: {edge s charlie}
+# points in stage delays
 proc diagram::scaled {table} {
     variable edges
     set stage [dict get $table stage_ps]
@@ -297,22 +282,21 @@ proc diagram::scaled {table} {
     return $scaled
 }
 
-# drawing place of a diagram point, as "x,y"
+# drawing place of a point
 proc diagram::place {frame x y} {
     lassign $frame x0 x_low x_scale bottom y_low y_scale
     format %.2f,%.2f [expr {$x0 + ($x - $x_low) * $x_scale}] [expr {$bottom - ($y - $y_low) * $y_scale}]
 }
 
-# the x range over which the line intercept + slope x stays inside the box, or
-# nothing
+# line clipped to the box
 proc diagram::clip {intercept slope x_low x_high y_low y_high} {
     set from $x_low
     set to $x_high
     if {$slope != 0} {
-        set a [expr {($y_low - $intercept) / double($slope)}]
-        set b [expr {($y_high - $intercept) / double($slope)}]
-        set from [expr {max($from, min($a, $b))}]
-        set to [expr {min($to, max($a, $b))}]
+        set at_low [expr {($y_low - $intercept) / double($slope)}]
+        set at_high [expr {($y_high - $intercept) / double($slope)}]
+        set from [expr {max($from, min($at_low, $at_high))}]
+        set to [expr {min($to, max($at_low, $at_high))}]
     } elseif {$intercept < $y_low || $intercept > $y_high} {
         return {}
     }
@@ -337,7 +321,7 @@ proc diagram::panel {curves title x_low x_high offset height width legend name} 
     set y0 [expr {$offset + $top}]
     set bottom_edge [expr {$y0 + $plot_height}]
 
-    # scales
+    # panel scales
     set y_values {}
     foreach curve $curves {
         lassign $curve corner table
@@ -360,8 +344,8 @@ proc diagram::panel {curves title x_low x_high offset height width legend name} 
     set y_scale [expr {$plot_height / ($y_high - $y_low)}]
     set frame [list $x0 $x_low $x_scale $bottom_edge $y_low $y_scale]
 
-    # Measured half-separations miss the grid by a few ps, so points that
-    # far outside the panel are still drawn.
+    # Draw points a little outside the panel too: measured half-separations
+    # miss the grid by a few ps.
     set slack [expr {0.02 * ($x_high - $x_low)}]
 
     set lines [list "<g>"]
@@ -379,7 +363,7 @@ proc diagram::panel {curves title x_low x_high offset height width legend name} 
     }
     lappend lines "<rect x=\"$x0\" y=\"$y0\" width=\"$plot_width\" height=\"$plot_height\" fill=\"none\" stroke=\"black\"/>"
 
-    # axes
+    # panel axes
     lappend lines {*}[plot::axes $x0 $y0 $plot_width $plot_height $x_low $x_high $y_low $y_high \
         "s, half-separation (F later to the right), stage delays" "Charlie(s), stage delays"]
 
@@ -427,7 +411,7 @@ proc diagram::panel {curves title x_low x_high offset height width legend name} 
         }
     }
 
-    # legend
+    # panel legend
     if {$legend} {
         set x [expr {$x0 + $plot_width + 12}]
         set y [expr {$y0 + 12 + 18 * $entry}]

@@ -1,5 +1,3 @@
-"""Asymptote slopes of a Charlie point table, fitted with numpy."""
-
 import argparse
 import sys
 
@@ -9,6 +7,8 @@ from waveform_xcheck import XcheckError, number
 
 
 EDGES = ("fall", "rise")
+
+# fit span, stage delays
 FIT_FROM = 4.0
 FIT_TO = 10.0
 
@@ -23,8 +23,8 @@ def read(path):
     stage = None
     count = None
     rows = {edge: {} for edge in EDGES}
-    for number_of_line, line in enumerate(lines, 1):
-        where = f"{path} line {number_of_line}"
+    for line_number, line in enumerate(lines, 1):
+        where = f"{path} line {line_number}"
         words = line.split()
         if not words or words[0].startswith("#"):
             continue

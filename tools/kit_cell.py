@@ -1,16 +1,9 @@
-"""Print the row figures of one cell as `name = number` lines, in um.
-
-Run with $PYTHON_EXE, whose klayout module reads the GDS:
-    $PYTHON_EXE tools/kit_cell.py sg13g2_inv_1
-    $PYTHON_EXE tools/kit_cell.py sw_cstage build/gds/sw_cstage.gds lef/sw_cstage.lef
-Without files it reads the kit's sg13g2_stdcell GDS and LEF.
-"""
-
 import os
 import sys
 
 import klayout.db as db
 
+# kit GDS layers
 BOUNDARY = (189, 4)
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -42,8 +35,8 @@ def site_size(lines, site):
     return None
 
 
+# site size from either LEF
 def lef_site(lef, cell):
-    """Size of the cell's site, from its own LEF or else from the kit's."""
     lines = read_words(lef)
     site = None
     inside = False
@@ -76,8 +69,8 @@ def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+# full-width band at height y
 def full_width_band(shapes, left, right, y):
-    """y extent of the band of shapes that spans the cell at height y."""
     slabs = []
     for polygon in shapes.each():
         for slab in polygon.decompose_trapezoids(db.Polygon.TD_simple):
@@ -99,8 +92,8 @@ def full_width_band(shapes, left, right, y):
     return band
 
 
+# extent and side overhangs
 def extents(figures, key, box, boundary, unit):
-    """y extent of a layer and how far it reaches past each side edge."""
     figures[f"{key}_bottom"] = box.bottom * unit
     figures[f"{key}_top"] = box.top * unit
     figures[f"{key}_left_overhang"] = (boundary.left - box.left) * unit
@@ -140,7 +133,7 @@ def main():
     figures["boundary_right"] = boundary.right * unit
     figures["boundary_top"] = boundary.top * unit
 
-    # rails and tap diffusion span the whole cell on its bottom and top edges
+    # full-width rails and taps
     metal1 = region(layout, cell, METAL1)
     activ = region(layout, cell, ACTIV)
     edges = (
@@ -161,7 +154,7 @@ def main():
         sys.exit(f"kit_cell: {name} has no NWell")
     extents(figures, "nwell", nwell, boundary, unit)
 
-    # pSD over the substrate tap is left out; the rest is the PMOS implant
+    # PMOS pSD, not the tap's
     implant = db.Box()
     for polygon in region(layout, cell, PSD).each():
         box = polygon.bbox()

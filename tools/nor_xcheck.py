@@ -1,5 +1,3 @@
-"""Set and reset delays of bench/nor.sp, read from its ASCII raw file."""
-
 import argparse
 import sys
 
@@ -19,8 +17,8 @@ def needed():
     return names
 
 
+# F edges of each cycle
 def edges(vectors, forward, reverse, level):
-    """F falling and F rising of each cycle, found from the R edge that opens each wait."""
     time = vectors["time"]
     below = vectors[reverse] < level
     openings = numpy.count_nonzero(below[:-1] & ~below[1:])
@@ -48,7 +46,7 @@ def figures(vectors):
     def after(name, rising, moment):
         return crossing(time, vectors[name], level, rising, moment, name) - moment
 
-    # K is read a tenth of the way into each F edge
+    # Read K a tenth of the way into each F edge, before the edge couples into it.
     results = {}
     for cell, (forward, reverse, output, set_k, reset_k) in CELLS.items():
         forward, reverse = f"v({forward})", f"v({reverse})"

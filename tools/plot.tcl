@@ -1,5 +1,4 @@
-# Shared pieces of the SVG plots
-
+# SVG plot helpers
 namespace eval plot {
     variable colours {#1f5fa8 #c0392b #2e8b57 #8e44ad #d68910 #17a2b8}
     variable dashes {{} {7 4} {2 3} {9 3 2 3} {4 4} {1 2}}
@@ -9,7 +8,7 @@ proc plot::escape {text} {
     string map {& &amp; < &lt; > &gt; \" &quot;} $text
 }
 
-# tick positions at 1, 2 or 5 times a power of ten
+# ticks on a 1-2-5 step
 proc plot::ticks {low high} {
     set raw [expr {($high - $low) / 5.0}]
     set power [expr {10.0 ** floor(log10($raw))}]
@@ -32,7 +31,7 @@ proc plot::label {value step} {
     format %.${decimals}f $value
 }
 
-# ticks, tick labels and axis names of a plot frame
+# ticks, labels and axis names
 proc plot::axes {x0 y0 width height x_low x_high y_low y_high x_name y_name} {
     set bottom [expr {$y0 + $height}]
     set x_scale [expr {$width / ($x_high - $x_low)}]

@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] plot.tcl]
 namespace eval intervals {
     variable number {[-+]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-    # Values are read in blocks of about this many bytes, cut at a line end.
+    # read block size, bytes
     variable block_bytes 1048576
 }
 
@@ -18,7 +18,7 @@ proc intervals::positive {value label} {
     }
 }
 
-# value of a key, or the default when the key is absent
+# value or default
 proc intervals::get {dictionary key default} {
     if {[dict exists $dictionary $key]} {
         return [dict get $dictionary $key]
@@ -64,7 +64,8 @@ proc intervals::header {channel path} {
         if {![dict exists $header $key] || ![regexp {^[0-9]+$} [dict get $header $key]]} {
             fail "$path: no count in '$key'"
         }
-        # Strip leading zeros before the count reaches expr, which reads them as octal.
+        # Strip leading zeros before the count reaches expr, which reads them
+        # as octal.
         dict set header $key [scan [dict get $header $key] %d]
     }
 
@@ -91,7 +92,7 @@ proc intervals::header {channel path} {
     list [dict get $header {No. Points}] $names
 }
 
-# first token that is not a number, for the message
+# where a bad token sits
 proc intervals::locate {path text before width names} {
     variable number
     set position $before
@@ -122,7 +123,7 @@ proc intervals::read {path nodes vdd} {
     try {
         lassign [header $channel $path] expected names
 
-        # node columns, counted with the point number as column 0
+        # node columns, point number first
         if {[lindex $names 0] ne "time"} {
             fail "$path: the first vector is '[lindex $names 0]', not time"
         }
@@ -156,12 +157,12 @@ proc intervals::read {path nodes vdd} {
             if {![regexp $valid $text]} {
                 locate $path $text [expr {$index * $width + [llength $pending]}] $width $names
             }
-            # Only an exponent of 100 or more can overflow, so only blocks that hold one
-            # are checked value by value.
+            # Check value by value only the blocks that hold an exponent of 100
+            # or more, the only ones that can overflow.
             set large [regexp {[eE]\+?0*[1-9][0-9]{2}} $text]
             lappend pending {*}$text
 
-            # points
+            # points of the block
             set total [llength $pending]
             for {set at 0} {$at + $width <= $total} {incr at $width} {
                 if {$index == $expected} {
@@ -224,12 +225,12 @@ proc intervals::read {path nodes vdd} {
         fail "$path: $index point, at least two are needed"
     }
 
-    # The sort is stable, so ties in time keep stage order.
+    # Sort by stage first: the sort is stable, so ties in time keep stage order.
     set crossings [lsort -real -index 0 [lsort -integer -index 1 $crossings]]
     dict create points $index end_time $previous_time start $start crossings $crossings
 }
 
-# least-squares slope of y against x
+# least-squares slope
 proc intervals::slope {xs ys} {
     set count [llength $xs]
     set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
@@ -290,7 +291,8 @@ proc intervals::analyse {read vdd gate_ps laps_asked} {
         fail "no token at start"
     }
 
-    # Token 0 is the first to reach stage 0; a token already at stage 0 is the last.
+    # Number the tokens by their arrival at stage 0; a token already there
+    # arrives last.
     set owner [lrepeat $stages {}]
     set order [lsort -integer -index 0 [lmap holder $holders {
         list [expr {(0 - $holder) % $stages == 0 ? $stages : (0 - $holder) % $stages}] $holder
@@ -403,7 +405,7 @@ proc intervals::analyse {read vdd gate_ps laps_asked} {
         laps $laps laps_by_token $laps_by_token short $short passages $passages \
         single $single pairs $pairs pairs_gd $pairs_gd]
 
-    # figures
+    # figures of the run
     if {[llength $pairs] == 0} {
         lappend problems "no complete lap pair at stage 0, so no spread or lap time"
     } else {
@@ -445,7 +447,7 @@ proc intervals::analyse {read vdd gate_ps laps_asked} {
     return $result
 }
 
-# plots
+# interval plots
 
 proc intervals::svg {panels} {
     set colours $plot::colours
@@ -484,7 +486,7 @@ proc intervals::svg {panels} {
             continue
         }
 
-        # scales
+        # plot scales
         set centres [lmap j [indices [llength $pairs]] {expr {2 * $j + 0.5}}]
         set values [concat {*}$pairs]
         set x_low [expr {[lindex $centres 0] - 1}]
@@ -497,11 +499,11 @@ proc intervals::svg {panels} {
         set x_scale [expr {$plot_width / ($x_high - $x_low)}]
         set y_scale [expr {$plot_height / ($y_high - $y_low)}]
 
-        # axes
+        # plot axes
         lappend lines {*}[plot::axes $x0 $y0 $plot_width $plot_height $x_low $x_high $y_low $y_high \
             lap "interval, nominal gate delays"]
 
-        # one line an interval, and the legend
+        # interval lines and legend
         set count [llength [lindex $pairs 0]]
         for {set j 0} {$j < $count} {incr j} {
             set colour [lindex $colours [expr {$j % [llength $colours]}]]

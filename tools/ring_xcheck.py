@@ -1,5 +1,3 @@
-"""Lap-pair intervals at stage 0 of a ring bench, read from its ASCII raw file."""
-
 import argparse
 import sys
 
@@ -8,7 +6,7 @@ import numpy
 from waveform_xcheck import XcheckError, number
 
 
-# Values are read in blocks of this many bytes, so a study run never sits in memory whole.
+# read block size, bytes
 BLOCK_BYTES = 1 << 22
 
 
@@ -48,16 +46,16 @@ def header(handle, path):
     return int(fields["No. Points"]), names
 
 
+# first bad field
 def locate(path, table, first, names):
-    """Raise on the first field of a block that is not a finite number."""
     for row, fields in enumerate(table):
         for name, field in zip(names, fields[1:]):
             number(field.decode("latin-1"), f"{path}, point {first + row}, {name}")
     raise XcheckError(f"{path}: unparsed values after point {first}")
 
 
+# wanted columns, every value checked
 def read(path, wanted):
-    """Columns of the wanted vectors, every value of the file checked on the way."""
     try:
         handle = open(path, "rb")
     except OSError as error:
@@ -118,16 +116,16 @@ def read(path, wanted):
     return table
 
 
+# crossings in either sense
 def crossings(time, signal, level):
-    """Every crossing of level in either sense, interpolated as waveform_xcheck's crossing does."""
     below = signal < level
     steps = numpy.nonzero(below[:-1] != below[1:])[0]
     start, end = signal[steps], signal[steps + 1]
     return time[steps] + (level - start) * (time[steps + 1] - time[steps]) / (end - start)
 
 
+# lap-pair mean intervals
 def pairs(passages, tokens):
-    """Lap-pair means of the single-lap intervals, in passage order."""
     laps = (len(passages) - 1) // tokens
     single = [numpy.diff(passages[lap * tokens:(lap + 1) * tokens + 1]) for lap in range(laps)]
     return [(single[2 * pair] + single[2 * pair + 1]) / 2 for pair in range(laps // 2)]

@@ -1,5 +1,3 @@
-"""Delays and switching energies of bench/delay.sp, read from its ASCII raw file."""
-
 import argparse
 import sys
 
@@ -40,7 +38,7 @@ def read_raw(path, needed=NEEDED):
     except OSError as error:
         raise XcheckError(f"cannot read {path}: {error.strerror}") from None
 
-    # header
+    # raw file header
     header = {}
     index = 0
     while index < len(lines) and lines[index].strip() != "Variables:":
@@ -58,7 +56,7 @@ def read_raw(path, needed=NEEDED):
     count = int(header["No. Variables"])
     points = int(header["No. Points"])
 
-    # variables
+    # variable names
     names = []
     for line in lines[index + 1:index + 1 + count]:
         fields = line.split()
@@ -69,7 +67,7 @@ def read_raw(path, needed=NEEDED):
     if len(names) != count or index >= len(lines) or lines[index].strip() != "Values:":
         raise XcheckError(f"{path}: no Values section after {count} variables")
 
-    # values: a point index, then one number a variable
+    # values, point by point
     tokens = " ".join(lines[index + 1:]).split()
     if len(tokens) != points * (count + 1):
         raise XcheckError(
@@ -93,8 +91,8 @@ def read_raw(path, needed=NEEDED):
     return vectors
 
 
+# first crossing after a moment
 def crossing(time, signal, level, rising, after, label):
-    """First crossing of level in the given sense later than after, interpolated."""
     below = signal < level
     if rising:
         steps = numpy.nonzero(below[:-1] & ~below[1:])[0]
@@ -109,16 +107,16 @@ def crossing(time, signal, level, rising, after, label):
     raise XcheckError(f"no {sense} crossing of {label} at {level:g} V after {after:g} s")
 
 
+# cause edge to effect edge
 def delay(vectors, cause, effect, level, cause_rising):
-    """Time from the first edge of cause to the opposite edge of effect after it."""
     time = vectors["time"]
     start = crossing(time, vectors[cause], level, cause_rising, -numpy.inf, cause)
     end = crossing(time, vectors[effect], level, not cause_rising, start, effect)
     return end - start, end
 
 
+# source energy over a window
 def energy(vectors, supply, source, centre, lead, tail):
-    """Energy the source delivers from centre - lead to centre + tail."""
     time = vectors["time"]
     start, end = centre - lead, centre + tail
     if start < time[0] or end > time[-1]:

@@ -1,19 +1,15 @@
-# Study ring schematics: tclsh xschem/ring.tcl FOLDER writes sw_ring17c, sw_ring17l
-# and sw_ring17r (.sch and .sym) into FOLDER. The committed copies in xschem/ come
-# from this script, and signoff's rebuilt check compares them with a fresh run.
-
 namespace eval ring {
     variable stages 17
     variable kinds {sw_ring17c sw_cstage sw_ring17l sw_norl sw_ring17r sw_norr}
 
-    # stage symbol pins, as drawn in xschem/<stage>.sym
+    # pin places of each symbol
     variable pins {
         sw_cstage {F {-100 -20} R {-100 20} Y {100 0} VDD {0 -80} VSS {0 80}}
         sw_norl {F {-100 -20} R {-100 20} Y {100 -30} KS {100 10} KZ {100 30} VDD {0 -80} VSS {0 80}}
         sw_norr {F {-100 -20} R {-100 20} Y {100 -30} KS {100 10} KZ {100 30} VDD {0 -80} VSS {0 80}}
     }
 
-    # the folded rows of the layout: stages 0 to 8, then 9 to 16
+    # folded rows, as laid out
     variable row_length 9
     variable pitch 320
     variable row_pitch 320
@@ -21,7 +17,7 @@ namespace eval ring {
     variable header "v {xschem version=3.4.7 file_version=1.2\n}\nG {}"
 }
 
-# net on each pin of stage i
+# nets of one stage
 proc ring::nets {stage i} {
     variable stages
     set previous [expr {($i + $stages - 1) % $stages}]
@@ -50,7 +46,7 @@ proc ring::schematic {cell stage} {
     lappend lines "C {iopin.sym} -220 -120 0 0 {name=p2 lab=VDD}"
     lappend lines "C {iopin.sym} -220 -90 0 0 {name=p3 lab=VSS}"
 
-    # stages, each pin tied to its net by a label
+    # stages, pins labelled
     set label 0
     for {set i 0} {$i < $stages} {incr i} {
         set x [expr {($i % $row_length) * $pitch}]
@@ -58,9 +54,9 @@ proc ring::schematic {cell stage} {
         lappend lines "C {$stage.sym} $x $y 0 0 {name=x$i}"
         set nets [nets $stage $i]
         dict for {pin place} [dict get $pins $stage] {
-            lassign $place dx dy
+            lassign $place x_offset y_offset
             set rotation [dict get {F 0 R 0 Y 2 KS 2 KZ 2 VDD 1 VSS 3} $pin]
-            lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] $rotation 0 {name=l[incr label] lab=[dict get $nets $pin]}"
+            lappend lines "C {lab_pin.sym} [expr {$x + $x_offset}] [expr {$y + $y_offset}] $rotation 0 {name=l[incr label] lab=[dict get $nets $pin]}"
         }
     }
     return [join $lines \n]\n
