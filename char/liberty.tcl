@@ -122,11 +122,15 @@ proc liberty::table {group header template values scale indent} {
 proc liberty::cell {name cell header} {
     set text "  cell ($name) \{\n"
     append text "    area : [number [dict get $cell area]];\n"
+    append text "    cell_footprint : \"[footprint $name]\";\n"
 
     if {![dict exists $cell arcs]} {
         append text "    cell_leakage_power : 0;\n    dont_touch : true;\n    dont_use : true;\n  \}\n"
         return $text
     }
+
+    # Ring stages are placed by hand, so synthesis and the resizer must not pick them.
+    append text "    dont_use : true;\n"
 
     # leakage
     set total 0.0
@@ -141,6 +145,7 @@ proc liberty::cell {name cell header} {
     # state: Y falls on F high with R low, rises on F low with R high, and holds otherwise
     append text "    statetable (\"F R\", \"IQ\") \{\n"
     append text "      table : \"H L : - : L, \\\n               L H : - : H, \\\n               H H : - : N, \\\n               L L : - : N\";\n    \}\n"
+    append text "    pin (IQ) \{\n      direction : internal;\n      internal_node : \"IQ\";\n    \}\n"
 
     # output
     append text "    pin (Y) \{\n      direction : output;\n      state_function : \"IQ\";\n"
@@ -211,6 +216,16 @@ proc liberty::max_capacitance {arcs header} {
     return $most
 }
 
+# The kit's footprint convention: the cell name without the library prefix and
+# the drive strength, so sg13g2_a21o_2 is a21o. Each of our cells has a single
+# drive, and so a footprint of its own.
+proc liberty::footprint {name} {
+    if {![regexp {^sw_([A-Za-z0-9]+?)(?:_[0-9]+)?$} $name -> footprint]} {
+        error "$name is no swdraft cell name, so it has no footprint"
+    }
+    return $footprint
+}
+
 # when condition in SDF's form: !R becomes R == 1'b0
 proc liberty::sdf {when} {
     set terms {}
@@ -239,7 +254,14 @@ proc liberty::library {name cells header corner comment} {
         lassign $setting kind lines
         append text "  $kind ($template) \{\n    [join $lines "\n    "]\n  \}\n"
     }
+    # A shared footprint lets the resizer swap two cells.
+    set owners [dict create]
     dict for {cell setting} $cells {
+        set footprint [footprint $cell]
+        if {[dict exists $owners $footprint]} {
+            error "$cell and [dict get $owners $footprint] would share the footprint $footprint"
+        }
+        dict set owners $footprint $cell
         append text [cell $cell $setting $header]
     }
     append text "\}\n"

@@ -361,11 +361,15 @@ proc libread::pin {library cell name} {
     only [groups [cell $library $cell] pin $name] "pins named $name in cell $cell"
 }
 
-# {name direction} of each pin of a cell, in the Liberty's order
+# {name direction} of each port of a cell, in the Liberty's order. A pin of
+# direction internal names a statetable node, which is no port, and is left out.
 proc libread::pins {library cell} {
     set found {}
     foreach group [groups [cell $library $cell] pin] {
-        lappend found [list [lindex $group 2 0] [attribute $group direction]]
+        set direction [attribute $group direction]
+        if {$direction ne "internal"} {
+            lappend found [list [lindex $group 2 0] $direction]
+        }
     }
     return $found
 }
