@@ -71,6 +71,142 @@ proc verilog::unknown_rows {rows} {
     return $found
 }
 
+# The Verilog condition of a Liberty when: pins and negated pins joined by &,
+# * or spaces, perhaps in parentheses, in the form the kit's sdf_cond takes.
+# Any other when fails, as dropping the arc would leave a path unmodelled.
+proc verilog::condition {when inputs related} {
+    set text [string trim $when]
+    if {[regexp {^\(([^()]*)\)$} $text -> inner]} {
+        set text [string trim $inner]
+    }
+    set literal {(?:![A-Za-z_]\w*|[A-Za-z_]\w*'?)}
+    set pattern [string map [list LITERAL $literal] {^LITERAL(?:\s*[&*]\s*LITERAL|\s+LITERAL)*$}]
+    if {![regexp $pattern $text]} {
+        error "when '$when' is no conjunction of pins and negated pins, and the model takes no other"
+    }
+
+    set terms {}
+    set named {}
+    foreach term [regexp -all -inline {[^\s&*]+} $text] {
+        regexp {^(!?)(\w+)('?)$} $term -> negation pin postfix
+        if {$pin ni $inputs} {
+            error "when '$when' names $pin, which is no input"
+        }
+        if {$pin eq $related} {
+            error "when '$when' names $pin, the arc's own input"
+        }
+        if {$pin in $named} {
+            error "when '$when' names $pin twice"
+        }
+        lappend named $pin
+        lappend terms "$pin == 1'b[expr {$negation eq "" && $postfix eq ""}]"
+    }
+    return [join $terms " && "]
+}
+
+# A condition with no spaces and no enclosing parentheses, which the kit's
+# sdf_cond has on some arcs and not on others
+proc verilog::bare {condition} {
+    set text [regsub -all {\s} $condition ""]
+    regexp {^\(([^()]*)\)$} $text -> text
+    return $text
+}
+
+# {related condition rise fall} of each timing arc to Y, in the Liberty's order;
+# condition is empty for an arc with no when, and an arc given for one Y edge
+# only has that edge's delay for both
+proc verilog::arcs {library cell inputs slew load} {
+    set found {}
+    set seen {}
+    foreach group [libread::groups [libread::pin $library $cell Y] timing] {
+        set title [libread::title $group]
+        if {![libread::has $group related_pin]} {
+            error "$title of Y has no related_pin"
+        }
+        set related [libread::attribute $group related_pin]
+        if {$related ni $inputs} {
+            error "$title of Y relates to $related, which is no input"
+        }
+        if {[libread::has $group timing_type] && [libread::attribute $group timing_type] ne "combinational"} {
+            error "$title of Y has timing_type [libread::attribute $group timing_type], and the model takes combinational arcs only"
+        }
+
+        set condition ""
+        if {[libread::has $group when]} {
+            if {[catch {condition [libread::attribute $group when] $inputs $related} condition]} {
+                error "the arc from $related to Y: $condition"
+            }
+            if {[libread::has $group sdf_cond]} {
+                set sdf [libread::attribute $group sdf_cond]
+                if {[bare $sdf] ne [bare $condition]} {
+                    error "the arc from $related to Y has sdf_cond '$sdf', and its when gives '$condition'"
+                }
+                set condition $sdf
+            }
+        } elseif {[libread::has $group sdf_cond]} {
+            error "the arc from $related to Y has an sdf_cond and no when"
+        }
+        if {[list $related $condition] in $seen} {
+            error "two arcs from $related to Y have [expr {$condition eq "" ? "no when" : "the condition $condition"}]"
+        }
+        lappend seen [list $related $condition]
+
+        set delays {}
+        foreach edge {rise fall} {
+            set tables [libread::groups $group cell_$edge]
+            if {[llength $tables] > 1} {
+                error "the arc from $related to Y has [llength $tables] cell_$edge"
+            }
+            if {[llength $tables]} {
+                set table [libread::table_of $library [lindex $tables 0] "cell_$edge of $cell Y from $related"]
+                dict set delays $edge [format %.3f [libread::interpolate $table $slew $load]]
+            }
+        }
+        if {![dict size $delays]} {
+            error "the arc from $related to Y has neither cell_rise nor cell_fall"
+        }
+        foreach {edge other} {rise fall fall rise} {
+            if {![dict exists $delays $edge]} {
+                dict set delays $edge [dict get $delays $other]
+            }
+        }
+        lappend found [list $related $condition [dict get $delays rise] [dict get $delays fall]]
+    }
+    return $found
+}
+
+# The specify paths of the arcs, grouped by input. As in the kit's models, a
+# condition is written as the arc's sdf_cond, so that an SDF entry can name it,
+# and an arc with no when becomes ifnone where the same input has conditional
+# arcs.
+#
+# Icarus Verilog 13 honours these conditions, but it does not apply the COND
+# entries of an SDF file: $sdf_annotate skips each one, with the warning "COND
+# not supported" under vvp -sdf-verbose and silently without it, and the path
+# keeps the delay written here. An IOPATH without COND is applied to every
+# conditional path of its pins. vvp takes the typical value of each triple, so
+# the (min::max) values that OpenSTA writes change nothing unless iverilog is
+# given -Tmin or -Tmax. The verilog_gen-4 tests run these cases.
+proc verilog::paths {arcs inputs} {
+    set text ""
+    foreach input $inputs {
+        set mine [lsearch -all -inline -index 0 -exact $arcs $input]
+        set conditional [llength [lsearch -all -inline -index 1 -not -exact $mine ""]]
+        foreach arc $mine {
+            lassign $arc related condition rise fall
+            if {$condition ne ""} {
+                set head "if ($condition) "
+            } elseif {$conditional} {
+                set head "ifnone "
+            } else {
+                set head ""
+            }
+            append text "        ${head}($related => Y) = ($rise, $fall);\n"
+        }
+    }
+    return $text
+}
+
 proc verilog::stage {library cell pins source} {
     set inputs {}
     set outputs {}
@@ -98,13 +234,7 @@ proc verilog::stage {library cell pins source} {
 
     # delays at the ring-neighbour point
     lassign [libread::ring_point $library $cell] slew load
-    set delays [dict create]
-    foreach related {F R} {
-        foreach edge {rise fall} {
-            set table [libread::timing $library $cell Y $related cell_$edge]
-            dict set delays $related $edge [format %.3f [libread::interpolate $table $slew $load]]
-        }
-    }
+    set arcs [arcs $library $cell $inputs $slew $load]
     set name [lindex $library 2 0]
     set supply [libread::attribute $library nom_voltage]
     set temperature [libread::attribute $library nom_temperature]
@@ -117,13 +247,11 @@ proc verilog::stage {library cell pins source} {
         append text "    inout [join $analog {, }];\n\n"
     }
     append text "    ${cell}_state state (Y, [join $order {, }]);\n\n"
-    append text "    // cell_rise and cell_fall of each arc at the ring-neighbour point, slew\n"
-    append text [format "    // %.4f ns and load %.5f pF, in %s (%s V, %s C) from\n" $slew $load $name $supply $temperature]
-    append text "    // $source\n"
+    append text "    // cell_rise and cell_fall of each arc under its when, at the ring-neighbour\n"
+    append text [format "    // point, slew %.4f ns and load %.5f pF, in %s (%s V, %s C) from\n" $slew $load $name $supply $temperature]
+    append text "    // $source. An arc given for one edge has its delay for both.\n"
     append text "    specify\n"
-    foreach related {F R} {
-        append text "        ($related => Y) = ([dict get $delays $related rise], [dict get $delays $related fall]);\n"
-    }
+    append text [paths $arcs $inputs]
     append text "    endspecify\nendmodule\n`endcelldefine\n\n"
 
     # state
