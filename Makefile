@@ -7,7 +7,8 @@ endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := sw_cstage sw_norl sw_norr sw_tapcap
+include signoff/cells.mk
+CELLS := $(SWDRAFT_CELLS)
 RINGS := sw_ring17c sw_ring17l sw_ring17r
 BUILD := build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -15,16 +16,17 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/swdraft.toml
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice) $(RINGS:%=$(BUILD)/xschem/%.spice)
+CDL_NETLISTS := $(CELLS:%=$(BUILD)/cdl/%.cdl)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds) $(RINGS:%=$(BUILD)/gds/%.gds)
 SCHEMATICS := $(RINGS:%=$(BUILD)/schematics/%.sch) $(RINGS:%=$(BUILD)/schematics/%.sym)
 DRAW := magic/draw.tcl magic/build.tcl template/swdraft.tcl
 CHARACTERISER := char/char.tcl char/deck.tcl char/measure.tcl char/liberty.tcl char/libread.tcl bench/ngspice.tcl
 
-.PHONY: all netlists layout schematics lef extracted extracted_rings liberty verilog lib block block_picture test check ring17 study charlie pending reports clean
+.PHONY: all netlists layout schematics lef cdl extracted extracted_rings liberty verilog lib block block_picture test check ring17 study charlie pending reports clean
 
 all: netlists layout schematics
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(CDL_NETLISTS)
 
 layout: $(LAYOUTS)
 
@@ -47,6 +49,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 $(BUILD)/xschem/sw_ring17c.spice: xschem/sw_cstage.sch xschem/sw_cstage.sym
 $(BUILD)/xschem/sw_ring17l.spice: xschem/sw_norl.sch xschem/sw_norl.sym
 $(BUILD)/xschem/sw_ring17r.spice: xschem/sw_norr.sch xschem/sw_norr.sym
+
+# cell CDL for block LVS, in the kit's form, from the schematic netlists
+$(BUILD)/cdl/%.cdl: $(BUILD)/xschem/%.spice cdl/from_xschem.tcl
+	@mkdir -p $(BUILD)/cdl
+	@rm -f $@
+	tclsh cdl/from_xschem.tcl $< $@
+
+# committed CDL, taken from a fresh build; signoff's rebuilt check compares them
+cdl: $(CDL_NETLISTS)
+	cp $^ cdl/
 
 # ring schematics, written afresh for signoff's rebuilt check against xschem/
 schematics: $(SCHEMATICS)
@@ -116,7 +128,7 @@ lib: liberty
 # copies.
 # The flow keeps no track of its hook scripts, so each run starts afresh.
 FLOW_RUN := $(BUILD)/block/results/ihp-sg13g2/sw_block/base
-BLOCK_SOURCES := $(wildcard block/*.v block/*.mk block/*.sdc block/*.tcl)
+BLOCK_SOURCES := $(wildcard block/*.v block/*.mk block/*.sdc block/*.tcl) lib/swdraft_openroad.tcl signoff/cells.mk
 
 block: $(BUILD)/block/6_final.gds
 
