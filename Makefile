@@ -146,6 +146,15 @@ block_picture: $(BUILD)/block/6_final.gds block/picture.py
 	klayout -b -r block/picture.py -rd gds=$< -rd picture=doc/block.png \
 	    -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
+# layout pictures of the cells for their datasheets, committed
+.PHONY: pictures
+pictures: $(CELLS:%=doc/cells/pictures/%.png)
+
+doc/cells/pictures/%.png: $(BUILD)/gds/%.gds tools/cell_picture.py
+	@mkdir -p doc/cells/pictures
+	klayout -b -r tools/cell_picture.py -rd gds=$< -rd picture=$@ \
+	    -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 # generated report pages, committed
 reports: netlists
 	tclsh bench/channel_length.tcl

@@ -1,11 +1,15 @@
-# Timing and power tables of the ring stages for the datasheets:
-#   tclsh char/datasheet.tcl ?LIBRARIES? ?OUTPUT?
-# reads LIBRARIES/CORNER/swdraft_CORNER.lib (lib/ unless named) and writes
-# OUTPUT/CELL.rst (doc/cells/timing/ unless named).
+# Timing, power and pin tables of the ring stages, written into the datasheets:
+#   tclsh char/datasheet.tcl ?LIBRARIES? ?PAGES?
+# reads LIBRARIES/CORNER/swdraft_CORNER.lib (lib/ unless named) and replaces
+# each stage's marked section in PAGES/*.rst (doc/cells/ unless named).
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable inverter sg13g2_inv_1
+
+    # section markers, rst comments that name the cell
+    variable opening {^\.\. char/datasheet\.tcl writes (\S+) from here$}
+    variable closing {^\.\. char/datasheet\.tcl writes (\S+) up to here$}
 }
 source [file join $datasheet::root char libread.tcl]
 source [file join $datasheet::root bench page.tcl]
@@ -35,7 +39,7 @@ proc datasheet::stages {library} {
     return $found
 }
 
-# one corner's figures of a stage, in ps, fF, pW and fJ
+# one corner's figures of a stage at the ring-neighbour point, in ps, fF, pW and fJ
 proc datasheet::figures {library kit cell} {
     variable inverter
     lassign [libread::ring_point $library $cell] slew load
@@ -53,15 +57,122 @@ proc datasheet::figures {library kit cell} {
     dict set figures gates [expr {([dict get $figures F_rise] + [dict get $figures F_fall]) \
         / ([dict get $figures inverter_rise] + [dict get $figures inverter_fall])}]
 
-    foreach pin {F R} {
-        dict set figures ${pin}_capacitance [expr {[libread::capacitance $library $cell $pin] * 1e3}]
-    }
     dict set figures leakage [libread::leakage $library $cell]
     foreach edge {rise fall} {
         set table [libread::power $library $cell Y F ${edge}_power]
         dict set figures energy_$edge [expr {[libread::interpolate $table $slew $load] * 1e3}]
     }
     return $figures
+}
+
+# {name direction capacitance max_capacitance} of each port, in pF or empty.
+# An internal pin, such as the state node of a statetable, is no port.
+proc datasheet::ports {library cell} {
+    set ports {}
+    foreach {name direction} [concat {*}[libread::pins $library $cell]] {
+        if {$direction eq "internal"} continue
+        set group [libread::pin $library $cell $name]
+        set values {}
+        foreach attribute {capacitance max_capacitance} {
+            if {[libread::has $group $attribute]} {
+                lappend values [libread::number [libread::attribute $group $attribute] "$attribute of $cell $name"]
+            } else {
+                lappend values ""
+            }
+        }
+        lassign $values capacitance most
+        if {$direction eq "input" && $capacitance eq ""} {
+            error "$cell input $name has no capacitance"
+        }
+        if {$direction eq "output" && $most eq ""} {
+            error "$cell output $name has no max_capacitance"
+        }
+        lappend ports [list $name $direction $capacitance $most]
+    }
+    return $ports
+}
+
+# The entry of an index nearest x; of two as near, the lower.
+proc datasheet::nearest {index x} {
+    set best [lindex $index 0]
+    foreach value [lrange $index 1 end] {
+        if {abs($value - $x) < abs($best - $x)} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+# the row of a table at a slew that its index holds
+proc datasheet::row_at {table slew what} {
+    lassign $table slews loads rows
+    set i 0
+    foreach value $slews {
+        if {abs($value - $slew) <= 1e-9 * abs($slew)} {
+            return [lindex $rows $i]
+        }
+        incr i
+    }
+    error [format "%s has no slew %.10g ns in its index" $what $slew]
+}
+
+# {label output edge related when delay transition} of each timing arc, with
+# the delay and transition rows at one slew, in ns, and the loads in pF
+proc datasheet::arcs {library cell slew} {
+    set arcs {}
+    set loads {}
+    foreach port [ports $library $cell] {
+        lassign $port output direction
+        if {$direction ni {output inout}} continue
+        foreach timing [libread::groups [libread::pin $library $cell $output] timing] {
+            set related [libread::attribute $timing related_pin]
+            set when ""
+            if {[libread::has $timing when]} {
+                set when [libread::attribute $timing when]
+            }
+            set label "$related to $output"
+            set found 0
+            foreach edge {rise fall} {
+                set delays [libread::groups $timing cell_$edge]
+                set transitions [libread::groups $timing ${edge}_transition]
+                if {![llength $delays] && ![llength $transitions]} continue
+                set what "$cell $output $edge from $related"
+                if {[llength $delays] != 1 || [llength $transitions] != 1} {
+                    error "$what has [llength $delays] cell_$edge and [llength $transitions] ${edge}_transition tables"
+                }
+                set rows {}
+                foreach kind [list cell_$edge ${edge}_transition] group [list $delays $transitions] {
+                    set table [libread::table_of $library [lindex $group 0] "$kind of $what"]
+                    if {![llength $loads]} {
+                        set loads [lindex $table 1]
+                    } elseif {[lindex $table 1] ne $loads} {
+                        error "$kind of $what has loads [join [lindex $table 1] {, }], and another arc\
+                            [join $loads {, }]"
+                    }
+                    lappend rows [row_at $table $slew "$kind of $what at line [lindex $group 0 4]"]
+                }
+                lappend arcs [list "$label $edge" $output $edge $related $when {*}$rows]
+                incr found
+            }
+            if {!$found} {
+                error "$cell $output has a timing group from $related with no delay table"
+            }
+        }
+    }
+    if {![llength $arcs]} {
+        error "$cell has no timing arc"
+    }
+    return [list [lsort -index 0 $arcs] $loads]
+}
+
+# {slew ring arcs loads ports} of a stage at one corner: the grid slew nearest
+# the ring-neighbour one and every arc's delay and transition at it
+proc datasheet::sweep {library cell} {
+    lassign [libread::ring_point $library $cell] ring
+    set index [lindex [libread::timing $library $cell Y F rise_transition] 0]
+    set slew [nearest $index $ring]
+    lassign [arcs $library $cell $slew] arcs loads
+    list $slew $ring $arcs $loads [ports $library $cell]
 }
 
 proc datasheet::listed_or_none {items} {
@@ -78,7 +189,90 @@ proc datasheet::listed {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
-# {cell text} of the page of each stage; sources as from datasheet::sources
+proc datasheet::femto {value} {
+    format %.2f [expr {$value * 1e3}]
+}
+
+# pin table over the corners, from the sweeps of each corner: a row for
+# each figure that the Liberty gives a port, or one that says it gives none
+proc datasheet::pin_table {sweeps} {
+    set corners [dict keys $sweeps]
+    set first [lindex [dict get $sweeps [lindex $corners 0]] 4]
+    set names [lmap port $first {lindex $port 0}]
+    foreach corner [lrange $corners 1 end] {
+        set others [lmap port [lindex [dict get $sweeps $corner] 4] {lindex $port 0}]
+        if {$others ne $names} {
+            error "the ports at $corner are [listed_or_none $others], and at [lindex $corners 0]\
+                [listed_or_none $names]"
+        }
+    }
+
+    set rows {}
+    foreach port $first {
+        lassign $port name direction
+        set found 0
+        foreach figure {capacitance max_capacitance} column {2 3} {
+            set given {}
+            set missing {}
+            set row [list $name $direction $figure]
+            foreach corner $corners {
+                set value [lindex [lsearch -inline -index 0 -exact [lindex [dict get $sweeps $corner] 4] $name] $column]
+                if {$value eq ""} {
+                    lappend missing $corner
+                } else {
+                    lappend given $corner
+                    lappend row [femto $value]
+                }
+            }
+            if {![llength $given]} continue
+            if {[llength $missing]} {
+                error "$figure of $name is given at [listed $given] but not at [listed $missing]"
+            }
+            lappend rows $row
+            incr found
+        }
+        if {!$found} {
+            lappend rows [list $name $direction none]
+        }
+    }
+    page::table [list Pin Direction {Liberty figure} {*}[lmap corner $corners {string cat $corner " (fF)"}]] $rows
+}
+
+# delay and transition against load at one corner; a load above an output's
+# max_capacitance is marked
+proc datasheet::arc_table {sweep} {
+    lassign $sweep slew ring arcs loads ports
+    set header [list {Load (fF)}]
+    foreach arc $arcs {
+        lassign $arc label output edge
+        lappend header $label "$output $edge slew"
+    }
+    set limit Inf
+    foreach arc $arcs {
+        set most [lindex [lsearch -inline -index 0 -exact $ports [lindex $arc 1]] 3]
+        if {$most ne "" && $most < $limit} {
+            set limit $most
+        }
+    }
+    set rows {}
+    set column 0
+    foreach load $loads {
+        set row [list [format %.1f [expr {$load * 1e3}]]]
+        if {$load > $limit} {
+            lset row 0 "[lindex $row 0] *"
+        }
+        foreach arc $arcs {
+            lassign $arc label output edge related when delays transitions
+            lappend row [format %.1f [expr {[lindex $delays $column] * 1e3}]] \
+                [format %.1f [expr {[lindex $transitions $column] * 1e3}]]
+        }
+        lappend rows $row
+        incr column
+    }
+    list [page::table $header $rows] [expr {[lindex $loads end] > $limit}]
+}
+
+# {cell text} of the section of each stage; sources as from datasheet::sources
 proc datasheet::pages {sources} {
     variable inverter
 
@@ -110,10 +304,15 @@ proc datasheet::pages {sources} {
     foreach cell $stages {
         set timing {}
         set power {}
+        set sweeps [dict create]
         dict for {corner reading} $readings {
             if {[catch {figures [dict get $reading library] [dict get $reading kit] $cell} figures]} {
                 error "$cell at $corner: $figures"
             }
+            if {[catch {sweep [dict get $reading library] $cell} sweep]} {
+                error "$cell at $corner: $sweep"
+            }
+            dict set sweeps $corner $sweep
             set row [list $corner]
             foreach {name form} {slew %.1f load %.2f F_fall %.1f F_rise %.1f R_fall %.1f R_rise %.1f
                 inverter_fall %.1f inverter_rise %.1f gates %.2f} {
@@ -121,7 +320,7 @@ proc datasheet::pages {sources} {
             }
             lappend timing $row
             set row [list $corner]
-            foreach {name form} {F_capacitance %.2f R_capacitance %.2f leakage %.1f energy_rise %.1f energy_fall %.1f} {
+            foreach {name form} {leakage %.1f energy_rise %.1f energy_fall %.1f} {
                 lappend row [format $form [dict get $figures $name]]
             }
             lappend power $row
@@ -130,43 +329,145 @@ proc datasheet::pages {sources} {
         set shown [lmap reading [dict values $readings] {dict get $reading shown}]
         set comments [lmap reading [dict values $readings] {dict get $reading comment}]
         set kits [lmap {corner reading} $readings {string cat [dict get $reading kit_file] " at " $corner}]
-        set text ".. Generated by char/datasheet.tcl from [listed $shown]; regenerate with make lib.\n\n"
-        append text [page::wrap "The figures are read from the Liberty of [join $comments {, and of }]."] \n\n
-        append text [page::wrap "Each row is taken at the ring-neighbour point of its corner. There Y\
-            carries the F input of the next stage and the R input of the previous one, both of the same\
-            cell, so the load is the capacitance of F plus that of R. The slew at F is the one that Y of\
-            the previous stage gives: the input slew for which the mean of the rise and fall transitions\
-            of the F arcs is that slew again. F fall and F rise are the delays from F to Y falling and\
-            rising, and likewise for R. The $inverter columns are the kit's cell_fall and cell_rise tables\
-            ([listed $kits]) at the same slew and load, and the last column is the mean of F fall and F\
-            rise over the mean of the two $inverter delays."] \n\n
+
+        # source
+        set text [page::wrap "The text and tables from here to the next heading are generated by\
+            ``make lib`` (char/datasheet.tcl) from [listed $shown]; change the writer rather than\
+            the page. The figures are read from the Liberty of [join $comments {, and of }]."]
+        append text \n\n
+
+        # pins
+        append text [page::wrap "The Liberty gives the capacitance of each input and the\
+            max_capacitance of each output, the largest load that it may drive."] \n\n
+        append text [pin_table $sweeps] \n\n
+
+        # ring-neighbour point
+        append text [page::wrap "Each row below is taken at the ring-neighbour point of its corner.\
+            There Y carries the F input of the next stage and the R input of the previous one, both of\
+            the same cell, so the load is the capacitance of F plus that of R. The slew at F is the one\
+            that Y of the previous stage gives: the input slew for which the mean of the rise and fall\
+            transitions of the F arcs is that slew again. F fall and F rise are the delays from F to Y\
+            falling and rising, and likewise for R. The $inverter columns are the kit's cell_fall and\
+            cell_rise tables ([listed $kits]) at the same slew and load, and the last column is the mean\
+            of F fall and F rise over the mean of the two $inverter delays."] \n\n
         append text [page::table {Corner {Slew (ps)} {Load (fF)} {F fall (ps)} {F rise (ps)} {R fall (ps)}
             {R rise (ps)} {inv_1 fall (ps)} {inv_1 rise (ps)} {F in inv_1}} $timing] \n\n
-        append text [page::wrap "F and R are the capacitances of the two inputs, and leakage is the\
-            Liberty's cell_leakage_power. The energies are the internal energy of a Y edge that F causes,\
-            at the same point."] \n\n
-        append text [page::table {Corner {F (fF)} {R (fF)} {Leakage (pW)} {Y rise (fJ)} {Y fall (fJ)}} $power] \n
+
+        # arcs against load
+        set first [lindex [dict values $sweeps] 0]
+        set conditions [lmap arc [lindex $first 2] {
+            lassign $arc label output edge related when
+            if {$when eq ""} {
+                string cat $label ", with no condition"
+            } else {
+                string cat $label " when " $when
+            }
+        }]
+        append text [page::wrap "The tables below give every timing arc of the Liberty against the\
+            load, each at one row of its tables: the grid's input slew nearest the ring-neighbour slew,\
+            so the figures are the Liberty's own, not interpolated. Each arc has a delay column and a\
+            column for the transition of its output. The arcs hold under these conditions:\
+            [listed $conditions]."] \n\n
+        dict for {corner sweep} $sweeps {
+            lassign $sweep slew ring
+            lassign [arc_table $sweep] table marked
+            set line [format "At %s, input slew %.1f ps (ring-neighbour slew %.1f ps); delays and\
+                slews in ps." $corner \
+                [expr {$slew * 1e3}] [expr {$ring * 1e3}]]
+            if {$marked} {
+                append line " A load marked * is above the output's max_capacitance."
+            }
+            append text [page::wrap $line] \n\n $table \n\n
+        }
+
+        # power
+        append text [page::wrap "Leakage is the Liberty's cell_leakage_power. The energies are the\
+            internal energy of a Y edge that F causes, at the ring-neighbour point."] \n\n
+        append text [page::table {Corner {Leakage (pW)} {Y rise (fJ)} {Y fall (fJ)}} $power] \n
         dict set pages $cell $text
     }
     return $pages
 }
 
+# {path text} of each page that the sections change; every section must have
+# one marked place, and every marked place a section
+proc datasheet::placed {pages folder} {
+    variable opening
+    variable closing
+    set places [dict create]
+    set changed [dict create]
+    foreach path [lsort [glob -nocomplain -directory $folder *.rst]] {
+        set channel [open $path]
+        set old [read $channel]
+        close $channel
+        set name [libread::shown $path]
+
+        set lines {}
+        set inside ""
+        set number 0
+        foreach line [split $old \n] {
+            incr number
+            if {[regexp $opening $line -> cell]} {
+                if {$inside ne ""} {
+                    error "$name line $number: a section of $cell opens inside that of $inside"
+                }
+                if {[dict exists $places $cell]} {
+                    error "$name line $number: a second section of $cell, after [dict get $places $cell]"
+                }
+                if {![dict exists $pages $cell]} {
+                    error "$name line $number: a section of $cell, which the libraries hold no stage of"
+                }
+                dict set places $cell "$name line $number"
+                set inside $cell
+                lappend lines $line "" {*}[split [string trimright [dict get $pages $cell] \n] \n] ""
+                continue
+            }
+            if {[regexp $closing $line -> cell]} {
+                if {$cell ne $inside} {
+                    error "$name line $number: the end of a section of $cell, [expr {$inside eq ""
+                        ? "outside any section" : "inside that of $inside"}]"
+                }
+                set inside ""
+                lappend lines $line
+                continue
+            }
+            if {$inside eq ""} {
+                lappend lines $line
+            }
+        }
+        if {$inside ne ""} {
+            error "$name: the section of $inside has no end"
+        }
+        set new [join $lines \n]
+        if {$new ne $old} {
+            dict set changed $path $new
+        }
+    }
+    foreach cell [dict keys $pages] {
+        if {![dict exists $places $cell]} {
+            error "no page in [libread::shown $folder] has a section of $cell"
+        }
+    }
+    return $changed
+}
+
 proc datasheet::main {arguments} {
     variable root
     if {[llength $arguments] > 2} {
-        error "usage: tclsh char/datasheet.tcl ?LIBRARIES? ?OUTPUT?"
+        error "usage: tclsh char/datasheet.tcl ?LIBRARIES? ?PAGES?"
     }
     lassign $arguments folder output
     if {$folder eq ""} {
         set folder [file join $root lib]
     }
     if {$output eq ""} {
-        set output [file join $root doc cells timing]
+        set output [file join $root doc cells]
     }
-    set pages [pages [sources $folder]]
-    file mkdir $output
-    dict for {cell text} $pages {
-        set channel [open [file join $output $cell.rst] w]
+
+    # Every page is checked before any is written.
+    set changed [placed [pages [sources $folder]] $output]
+    dict for {path text} $changed {
+        set channel [open $path w]
         puts -nonewline $channel $text
         close $channel
     }

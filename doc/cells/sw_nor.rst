@@ -49,6 +49,66 @@ specify block, and leave KS and KZ undriven; signoff's logic check runs with
 KS and KZ open (the bias key in signoff/swdraft.toml), because they carry no
 logic.
 
+KS and KZ are the nodes between the two series PMOS of the set and the reset
+gate. Their level follows from the inputs, read from the schematics
+(xschem/sw_norl.sch and xschem/sw_norr.sch), and there the two cells differ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - F
+     - R
+     - Y
+     - Next Y
+     - KS, KZ of sw_norl
+     - KS, KZ of sw_norr
+   * - 1
+     - 0
+     - 1
+     - 0, reset
+     - held, VDD
+     - held, VDD
+   * - 1
+     - 0
+     - 0
+     - 0
+     - held, VDD
+     - held, VDD
+   * - 0
+     - 1
+     - 0
+     - 1, set
+     - VDD, held
+     - VDD, held
+   * - 0
+     - 1
+     - 1
+     - 1
+     - VDD, held
+     - VDD, held
+   * - 1
+     - 1
+     - 0 or 1
+     - Y, hold
+     - decays, VDD
+     - VDD, decays
+   * - 0
+     - 0
+     - 0 or 1
+     - Y, hold
+     - VDD, decays
+     - decays, VDD
+
+VDD means that the upper PMOS is on and ties the node to VDD. Held means
+that both PMOS are off, so the node keeps its charge. Decays means that the
+upper PMOS is off and the lower one joins the node to its gate's output,
+which is low; since a PMOS passes a low level poorly, the node sinks slowly
+towards a threshold above it (the K rows under Measured figures). In a ring,
+R rises after Y has fallen, and F = R = 1 is the wait before the set: KS of
+sw_norl decays through it and must be recharged before S can rise, while KS
+of sw_norr stays at VDD and its KZ decays instead, to be recharged in the
+wait before the reset, F = R = 0.
+
 Pins
 ----
 
@@ -91,6 +151,41 @@ Pins
 Left without a control slice, KS and KZ stay open. When two ring stages
 abut, the K tracks of the left one meet nothing on the right one's edge, whose
 K tracks start well inside it.
+
+Capacitance of KS and KZ
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Liberty lists KS and KZ as inout pins with no capacitance, so we take
+their load from the extracted netlists that ``make extracted`` (signoff
+extract) wrote at commit ba728fd, build/extracted/sw_norl.spice and
+build/extracted/sw_norr.spice. Each figure is the sum of every wiring
+capacitor that names the pin, whatever net is at its other end, for example
+``awk -v pin=KS '/^C/ && ($2 == pin || $3 == pin) {sum += $4} END {print sum}'
+build/extracted/sw_norl.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - sw_norl (fF)
+     - sw_norr (fF)
+     - Largest parts, sw_norl and sw_norr (fF)
+   * - KS
+     - 1.42
+     - 1.44
+     - to VSS 0.62 and 0.62, to Y 0.23 and 0.23, to VDD 0.20 and 0.20
+   * - KZ
+     - 1.25
+     - 1.41
+     - to R 0.71 and 0.92, to VDD 0.20 and 0.20, to VSS 0.11 and 0.11
+
+Both sums hold the 0.06 fF between KS and KZ. They leave out the junctions of
+the PMOS pair whose shared diffusion is the node, which the netlists give as
+device areas rather than capacitors: KS is the drain of the upper and the
+source of the lower PMOS, 0.5 um wide, with 0.095 um2 and 0.88 um of perimeter
+on each, and KZ the same for PMOS 0.8 um wide, with 0.152 um2 and 1.18 um.
+That part depends on the node's voltage and is in the kit's device models; we
+have not summed it.
 
 Size
 ----
@@ -179,14 +274,15 @@ Devices
 
 The reset path has two more inversions than the set path (the F inverter and
 the Z inverter), so the sizes skew the two: the Z gate and the Z inverter's
-NMOS are wide, and the output inverter's NMOS is wider than its PMOS. Mset is
-0.5 um so that the F to Y rise and fall delays stay within 10 % of each other
-after extraction, where the rise had been the slower by 12.7 % at tt and 14 %
-at ss with Mset at 0.36 um (ngspice runs of bench/nor.sp on signoff's
-extraction with each stage on its own drivers, made while sizing). On the
-schematic the same sizes make the rise the faster, by 8.8 % at tt
-(doc/reports/nor_stage.rst). Channel lengths follow sw_cstage: only the
-keeping pair has long PMOS, and its NMOS stay at 0.13 um.
+NMOS are wide, and the output inverter's NMOS is wider than its PMOS. Mset
+was widened from 0.36 to 0.5 um so that the F to Y rise and fall delays stay
+within 10 % of each other after extraction; they do, by 3.9 to 7.1 % (Measured
+figures). The figures that showed the rise too slow with Mset at 0.36 um came
+from ngspice runs made while sizing, which no commit or make target holds, so
+we give none here. On the schematic the same sizes make the rise the faster,
+by 8.8 % at tt (``tclsh bench/nor_stage.tcl`` at commit 558956a,
+doc/reports/nor_stage.rst). Channel lengths follow sw_cstage: only the keeping
+pair has long PMOS, and its NMOS stay at 0.13 um.
 
 Measured figures
 ----------------
@@ -268,22 +364,24 @@ gate's wait, and 0.2 ns is not quite enough at ss to recharge it. In a ring of
 delays, some 0.75 ns at tt and 1.2 ns at ss, past that range.
 
 The schematic netlists, which carry no junction or wiring capacitance, give a
-far smaller effect: the F to S delay of sw_norl grows by 0.8 ps at tt and
-2.2 ps at ss over the same waits, and the stage delays are about 30 % shorter
-(doc/reports/nor_stage.rst). After extraction the K nodes carry wiring: in
-sw_norl KS 1.4 fF and KZ 1.2 fF, 0.06 fF of it between them, and in sw_norr
-1.4 fF each (signoff extract at commit a64b6f8). With that capacitance K
-decays over the whole range of waits instead of within the first 0.2 ns, so
-the extracted cells show the delay change the study looks for. In every wait
-one of the two K nodes is held at VDD by its upper PMOS and only the other
-can decay, so the coupling between them only adds to their capacitance.
+far smaller effect: the F to S delay of sw_norl grows by 0.8 ps at tt and 2.2
+ps at ss over the same waits, and the stage delays are about 30 % shorter (the
+same run of bench/nor_stage.tcl at commit 558956a). After extraction the K
+nodes carry 1.25 to 1.44 fF of wiring each (Capacitance of KS and KZ, under
+Pins), 0.06 fF of it between them. With that capacitance K decays over the
+whole range of waits instead of within the first 0.2 ns, so the extracted
+cells show the delay change the study looks for. In every wait one of the two
+K nodes is held at VDD by its upper PMOS and only the other can decay, so the
+coupling between them only adds to their capacitance.
 
 The first layout ran KS on Metal2 beside KZ, where it carried 2.9 fF, 0.9 fF
-of it to KZ, and KZ 1.9 to 2.1 fF. In the run of commit f8008b4 on that
-layout the F to S delay of sw_norl grew by 7.6 ps at tt and 26.5 ps at ss
-over the waits. KS left that track because the power grid's rail vias came
-too near it in the routed block (design review, row 19), and the set drift
-roughly halved with its capacitance.
+of it to KZ, and KZ 1.9 to 2.1 fF (``make extracted`` at commit 05581f1, the
+last with that layout, summed as for the table under Pins). In ``signoff run
+signoff/swdraft.toml`` at commit f8008b4, on that layout, the F to S delay of
+sw_norl grew by 7.6 ps at tt and 26.5 ps at ss over the waits (row
+delay_norl_set_drift). KS left that track because the power grid's rail vias
+came too near it in the routed block (design review, row 19), and the set
+drift roughly halved with its capacitance.
 
 Timing and power
 ----------------
@@ -301,12 +399,188 @@ KS and KZ are inout pins with no timing.
 sw_norl
 ~~~~~~~
 
-.. include:: timing/sw_norl.rst
+.. char/datasheet.tcl writes sw_norl from here
+
+The text and tables from here to the next heading are generated by ``make
+lib`` (char/datasheet.tcl) from lib/tt/swdraft_tt.lib and
+lib/ss/swdraft_ss.lib; change the writer rather than the page. The figures are
+read from the Liberty of swdraft at tt, characterised by char/char.tcl at
+765cd1c with changes, and of swdraft at ss, characterised by char/char.tcl at
+765cd1c with changes.
+
+The Liberty gives the capacitance of each input and the max_capacitance of
+each output, the largest load that it may drive.
+
+===  =========  ===============  =======  =======
+Pin  Direction  Liberty figure   tt (fF)  ss (fF)
+===  =========  ===============  =======  =======
+Y    output     max_capacitance  300.00   285.45
+F    input      capacitance      4.11     3.99
+R    input      capacitance      4.32     4.23
+KS   inout      none
+KZ   inout      none
+===  =========  ===============  =======  =======
+
+Each row below is taken at the ring-neighbour point of its corner. There Y
+carries the F input of the next stage and the R input of the previous one,
+both of the same cell, so the load is the capacitance of F plus that of R. The
+slew at F is the one that Y of the previous stage gives: the input slew for
+which the mean of the rise and fall transitions of the F arcs is that slew
+again. F fall and F rise are the delays from F to Y falling and rising, and
+likewise for R. The sg13g2_inv_1 columns are the kit's cell_fall and cell_rise
+tables (sg13g2_stdcell_typ_1p20V_25C.lib at tt and
+sg13g2_stdcell_slow_1p08V_125C.lib at ss) at the same slew and load, and the
+last column is the mean of F fall and F rise over the mean of the two
+sg13g2_inv_1 delays.
+
+======  =========  =========  ===========  ===========  ===========  ===========  ===============  ===============  ==========
+Corner  Slew (ps)  Load (fF)  F fall (ps)  F rise (ps)  R fall (ps)  R rise (ps)  inv_1 fall (ps)  inv_1 rise (ps)  F in inv_1
+======  =========  =========  ===========  ===========  ===========  ===========  ===============  ===============  ==========
+tt      67.1       8.43       221.2        226.4        186.1        270.5        54.9             58.7             3.94
+ss      104.6      8.21       358.1        368.0        298.2        442.3        91.9             95.7             3.87
+======  =========  =========  ===========  ===========  ===========  ===========  ===============  ===============  ==========
+
+The tables below give every timing arc of the Liberty against the load, each
+at one row of its tables: the grid's input slew nearest the ring-neighbour
+slew, so the figures are the Liberty's own, not interpolated. Each arc has a
+delay column and a column for the transition of its output. The arcs hold
+under these conditions: F to Y fall when !R, F to Y rise when R, R to Y fall
+when F and R to Y rise when !F.
+
+At tt, input slew 96.6 ps (ring-neighbour slew 67.1 ps); delays and slews in
+ps.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Load (fF)  F to Y fall  Y fall slew  F to Y rise  Y rise slew  R to Y fall  Y fall slew  R to Y rise  Y rise slew
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+1.0        219.7        27.9         206.7        50.0         181.7        27.6         252.7        49.9
+23.4       262.0        74.4         298.3        172.8        225.6        73.9         345.9        172.8
+39.0       287.6        107.8        358.9        258.8        252.1        107.3        407.7        258.8
+64.8       329.8        164.1        457.9        400.8        295.1        163.9        508.6        400.8
+108.0      400.7        259.8        622.9        639.1        366.7        259.8        675.9        639.0
+180.0      519.2        420.1        897.8        1037.4       485.7        420.2        953.2        1037.3
+300.0      717.1        687.7        1357.0       1702.5       683.8        687.7        1414.2       1702.5
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+At ss, input slew 96.6 ps (ring-neighbour slew 104.6 ps); delays and slews in
+ps. A load marked * is above the output's max_capacitance.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Load (fF)  F to Y fall  Y fall slew  F to Y rise  Y rise slew  R to Y fall  Y fall slew  R to Y rise  Y rise slew
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+1.0        332.4        44.7         318.8        78.4         272.1        44.2         391.5        78.3
+23.4       401.5        121.8        462.4        268.8        343.7        121.1        537.4        268.7
+39.0       444.1        177.3        557.2        401.8        387.6        176.7        634.0        401.5
+64.8       514.2        270.3        712.3        621.1        459.2        270.0        792.0        620.8
+108.0      632.2        428.4        970.4        989.1        578.5        428.4        1053.8       988.9
+180.0      829.6        693.4        1400.5       1604.2       776.8        693.3        1487.7       1604.1
+300.0 *    1159.3       1135.3       2118.8       2632.0       1107.0       1135.3       2209.1       2632.0
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+Leakage is the Liberty's cell_leakage_power. The energies are the internal
+energy of a Y edge that F causes, at the ring-neighbour point.
+
+======  ============  ===========  ===========
+Corner  Leakage (pW)  Y rise (fJ)  Y fall (fJ)
+======  ============  ===========  ===========
+tt      243.3         29.0         30.8
+ss      1463.2        23.4         24.7
+======  ============  ===========  ===========
+
+.. char/datasheet.tcl writes sw_norl up to here
 
 sw_norr
 ~~~~~~~
 
-.. include:: timing/sw_norr.rst
+.. char/datasheet.tcl writes sw_norr from here
+
+The text and tables from here to the next heading are generated by ``make
+lib`` (char/datasheet.tcl) from lib/tt/swdraft_tt.lib and
+lib/ss/swdraft_ss.lib; change the writer rather than the page. The figures are
+read from the Liberty of swdraft at tt, characterised by char/char.tcl at
+765cd1c with changes, and of swdraft at ss, characterised by char/char.tcl at
+765cd1c with changes.
+
+The Liberty gives the capacitance of each input and the max_capacitance of
+each output, the largest load that it may drive.
+
+===  =========  ===============  =======  =======
+Pin  Direction  Liberty figure   tt (fF)  ss (fF)
+===  =========  ===============  =======  =======
+Y    output     max_capacitance  300.00   285.44
+F    input      capacitance      4.41     4.29
+R    input      capacitance      5.53     5.43
+KS   inout      none
+KZ   inout      none
+===  =========  ===============  =======  =======
+
+Each row below is taken at the ring-neighbour point of its corner. There Y
+carries the F input of the next stage and the R input of the previous one,
+both of the same cell, so the load is the capacitance of F plus that of R. The
+slew at F is the one that Y of the previous stage gives: the input slew for
+which the mean of the rise and fall transitions of the F arcs is that slew
+again. F fall and F rise are the delays from F to Y falling and rising, and
+likewise for R. The sg13g2_inv_1 columns are the kit's cell_fall and cell_rise
+tables (sg13g2_stdcell_typ_1p20V_25C.lib at tt and
+sg13g2_stdcell_slow_1p08V_125C.lib at ss) at the same slew and load, and the
+last column is the mean of F fall and F rise over the mean of the two
+sg13g2_inv_1 delays.
+
+======  =========  =========  ===========  ===========  ===========  ===========  ===============  ===============  ==========
+Corner  Slew (ps)  Load (fF)  F fall (ps)  F rise (ps)  R fall (ps)  R rise (ps)  inv_1 fall (ps)  inv_1 rise (ps)  F in inv_1
+======  =========  =========  ===========  ===========  ===========  ===========  ===============  ===============  ==========
+tt      72.6       9.94       220.7        212.9        208.0        300.9        61.6             66.0             3.40
+ss      113.5      9.72       357.2        343.3        336.0        492.2        102.4            106.7            3.35
+======  =========  =========  ===========  ===========  ===========  ===========  ===============  ===============  ==========
+
+The tables below give every timing arc of the Liberty against the load, each
+at one row of its tables: the grid's input slew nearest the ring-neighbour
+slew, so the figures are the Liberty's own, not interpolated. Each arc has a
+delay column and a column for the transition of its output. The arcs hold
+under these conditions: F to Y fall when !R, F to Y rise when R, R to Y fall
+when F and R to Y rise when !F.
+
+At tt, input slew 96.6 ps (ring-neighbour slew 72.6 ps); delays and slews in
+ps.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Load (fF)  F to Y fall  Y fall slew  F to Y rise  Y rise slew  R to Y fall  Y fall slew  R to Y rise  Y rise slew
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+1.0        214.2        27.9         185.2        49.6         199.5        27.7         274.5        49.9
+23.4       256.2        74.5         276.1        172.6        243.4        74.0         367.7        172.8
+39.0       281.8        107.7        336.7        258.8        270.0        107.4        429.3        258.7
+64.8       323.9        164.1        436.1        400.8        313.2        164.0        530.0        400.8
+108.0      394.7        259.9        601.5        639.2        384.9        259.8        697.1        639.0
+180.0      513.1        420.2        876.8        1037.4       504.1        420.2        974.5        1037.4
+300.0      710.9        687.7        1336.3       1702.5       702.4        687.7        1435.6       1702.6
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+At ss, input slew 96.6 ps (ring-neighbour slew 113.5 ps); delays and slews in
+ps. A load marked * is above the output's max_capacitance.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Load (fF)  F to Y fall  Y fall slew  F to Y rise  Y rise slew  R to Y fall  Y fall slew  R to Y rise  Y rise slew
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+1.0        323.3        44.6         281.5        78.1         301.7        44.4         427.4        78.4
+23.4       391.9        121.8        423.8        268.6        373.4        121.2        573.3        268.8
+39.0       434.4        177.2        518.6        401.7        417.6        176.6        669.8        401.6
+64.8       504.4        270.2        674.1        621.1        489.4        269.9        827.5        620.8
+108.0      622.2        428.4        932.9        989.2        608.9        428.4        1089.2       989.0
+180.0      819.4        693.4        1363.8       1604.3       807.4        693.4        1523.1       1604.3
+300.0 *    1148.9       1135.3       2082.5       2632.0       1138.0       1135.3       2244.7       2632.1
+=========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+Leakage is the Liberty's cell_leakage_power. The energies are the internal
+energy of a Y edge that F causes, at the ring-neighbour point.
+
+======  ============  ===========  ===========
+Corner  Leakage (pW)  Y rise (fJ)  Y fall (fJ)
+======  ============  ===========  ===========
+tt      243.4         29.2         30.1
+ss      1463.2        23.5         24.2
+======  ============  ===========  ===========
+
+.. char/datasheet.tcl writes sw_norr up to here
 
 Cross-checks and faults
 -----------------------
@@ -339,3 +613,19 @@ between the strips. Swapping the order moves only those contacts. KS rises
 from the set gate through a Via1 and Via2 stack to its Metal3 track, which
 runs above the KZ track (doc/template.rst, Tracks). Every PMOS gate lies in the template's
 p-gate band, so the pSD band is exactly the kit's.
+
+.. figure:: pictures/sw_norl.png
+
+   sw_norl from build/gds/sw_norl.gds, rendered by ``make pictures`` at
+   commit ba728fd, at 100 pixels a micrometre. The colours are the kit's
+   KLayout layer properties: Activ green, GatPoly red, Cont cyan, Metal1 blue,
+   Metal2 grey, Metal3 dark red; NWell, pSD and the cell boundary are
+   outlines. Each label sits on its pin's shape; the KS and KZ pins are one
+   spot at the right edge, KS on Metal3 above KZ on Metal2, so their labels
+   are drawn above and below it.
+
+.. figure:: pictures/sw_norr.png
+
+   sw_norr, rendered in the same run and the same way. It differs from
+   sw_norl where the inputs reach the gates of the series PMOS, and so in
+   where the F and R pins end.

@@ -46,20 +46,22 @@ Size
      - 2 of CoreSite
      - 3.63 um2
 
-The area is signoff's lvs figure sw_tapcap.area_um2 from ``signoff run
-signoff/swdraft.toml`` (CI log of the commit that adds this page). The kit has
-no tap or end-cap cell, since its cells tie their own wells; the nearest kit
-cell by size is sg13g2_fill_2, also 0.96 um wide.
+The width and height are the SIZE of lef/sw_tapcap.lef, which ``make layout``
+writes and ``make lef`` copies into lef/, and the area is their product; the
+Liberty gives the same area, 3.6288 um2. The kit has no tap or end-cap cell,
+since its cells tie their own wells; the nearest kit cell by size is
+sg13g2_fill_2, also 0.96 um wide.
 
 Views
 -----
 
 The Liberty at each corner gives the area and a cell_leakage_power of 0, and
 marks the cell dont_touch and dont_use, as the kit does for its fill cells.
-The extracted netlist holds no device, only the 0.09 fF between the rails, so
-there is nothing to leak in the kit's models; the well and substrate diodes
-under the ties are not modelled. verilog/sw_tapcap.v is a module with no
-ports.
+The extracted netlist that ``make extracted`` wrote at commit ba728fd,
+build/extracted/sw_tapcap.spice, holds no device, only 0.09 fF between the
+rails, so there is nothing to leak in the kit's models; the well and substrate
+diodes under the ties are not modelled. verilog/sw_tapcap.v is a module with
+no ports.
 
 Layout
 ------
@@ -68,3 +70,10 @@ magic/sw_tapcap.tcl draws the cell from the template: one substrate contact
 and one well contact a site, both under the rails, and NWell and pSD that
 reach past the side edges exactly as in sg13g2_inv_1 (tests/layout.test
 compares them). The LEF class is CORE WELLTAP.
+
+.. figure:: pictures/sw_tapcap.png
+
+   sw_tapcap from build/gds/sw_tapcap.gds, rendered by ``make pictures`` at
+   commit ba728fd, at 100 pixels a micrometre. The colours are the kit's
+   KLayout layer properties: Activ green, Cont cyan, Metal1 blue; NWell, pSD
+   and the cell boundary are outlines.
