@@ -67,10 +67,18 @@ which synthesis reads. Nothing the flow writes is committed.
      - marks the ring nets and the output nets do-not-touch
    * - block/dont_touch_cells.tcl
      - after the power grid
-     - marks the ring stages and the observation buffers do-not-touch
-   * - block/padding.tcl
+     - marks the ring stages (through lib/swdraft_openroad.tcl) and the
+       observation buffers do-not-touch
+   * - lib/swdraft_openroad.tcl
      - detailed placement, repair after placement, clock tree, global routing
      - one site of padding on each side of every ring stage
+
+lib/swdraft_openroad.tcl is the library's own file for any OpenROAD flow, keyed
+on cell names: sourcing it pads the ring stages, and swdraft::keep_stages marks
+every instance of a ring stage do-not-touch. block/config.mk reads the list of
+cells from [library] cells of signoff/swdraft.toml through signoff/cells.mk,
+and names the committed CDL netlists in cdl/ beside the kit's in CDL_FILE, from
+which the flow writes the block's LVS netlist.
 
 A buffer in a ring link, or a resized stage, would make a ring other than the
 one characterised and signed off, and a resized observation buffer would

@@ -71,8 +71,10 @@ minutes, six ngspice runs side by side on eight cores. `make charlie` runs
 the Charlie bench of sw_cstage at both corners and rewrites
 doc/reports/charlie.rst and its plot, two ngspice runs at a time; a timed run
 at commit c17664f took 1 min 42 s. `make test` runs the unit tests alone, `make lef`
-copies freshly written LEF into lef/ for commit, and `make reports` rewrites
-the generated pages in doc/reports from their benches.
+and `make cdl` copy freshly written LEF and CDL into lef/ and cdl/ for commit,
+`make pictures` renders the layout pictures of the datasheets from the built
+GDS (tools/cell_picture.py), and `make reports` rewrites the generated pages in
+doc/reports from their benches.
 
 `make block` runs the OpenROAD flow on the routed block into build/block,
 where signoff's routed check reads it, and `make block_picture` renders the
@@ -81,8 +83,8 @@ picture in doc/block.png from it.
 `make lib` regenerates the Liberty: it extracts the cells with signoff
 extract, characterises them with char/char.tcl into build/lib, copies the
 result into lib/, writes the Verilog models from lib/tt into verilog/, and
-rewrites the timing tables of the datasheets in doc/cells/timing. Commit all
-three after it. `make liberty` does the first two steps only; CI runs it and
+rewrites the generated timing sections of the datasheets in doc/cells (between
+the markers that char/datasheet.tcl owns). Commit all three after it. `make liberty` does the first two steps only; CI runs it and
 signoff's rebuilt check compares build/lib with lib/.
 
 ## CI time
@@ -142,7 +144,8 @@ doc/reports/rings.rst, six runs side by side on eight cores.
 | block/ | the routed block: Verilog, flow configuration, constraints and hooks |
 | char/ | the characteriser, the Liberty reader and the Verilog and datasheet writers |
 | tools/ | the ring interval extractor and the Charlie fitter (Tcl), the plots, and the numpy cross-checks |
-| lef/, lib/, verilog/ | committed views, rebuilt and compared in CI |
+| lef/, lib/, verilog/, cdl/ | committed views, rebuilt and compared in CI; cdl/ also holds the script that writes the CDL from xschem's netlists |
+| lib/swdraft_openroad.tcl | padding and do-not-touch of the ring stages, by cell name, for any OpenROAD flow |
 | signoff/ | swdraft.limits.toml (the locked specification), swdraft.toml, pending |
 | tests/ | tcltest files, cases/ (written here), fixtures/ (taken from elsewhere), faults/ |
 | doc/ | datasheets, design review, reports |
