@@ -108,7 +108,8 @@ sw_fill is not drawn yet.
 Results
 -------
 
-From the CI run of commit 0f3a6a0 on a clean clone, on two cores.
+From ``make block`` and then ``signoff run signoff/swdraft.toml --only
+routed`` at commit 7169e10; the counts are read from build/block/6_final.odb.
 
 .. list-table::
    :header-rows: 1
@@ -121,11 +122,9 @@ From the CI run of commit 0f3a6a0 on a clean clone, on two cores.
      - 59.04 um by 56.70 um, 15 rows, 3347.6 um2
    * - Cells other than fill and decap
      - 892.7 um2, 26.7 % of the core
-   * - Flow wall time, two cores
-     - 66 s (the CI step routed block)
    * - signoff routed
-     - 7 of 7 items: every row cell used as now drawn, KLayout DRC with no
-       violation, and LVS with 681 devices matching
+     - 6 of 6 items: each of the four row cells used as now drawn, KLayout
+       DRC with no violation, and LVS with 681 devices matching
 
 .. list-table::
    :header-rows: 1
@@ -161,17 +160,16 @@ From the CI run of commit 0f3a6a0 on a clean clone, on two cores.
      - 15
      - 1.81
 
-The detail router left no violation and found no antenna violation. The
-padding held: in that run every ring stage has at least one empty site, later
-filled, between it and the next cell that is not fill, as a listing of the
-placed rows showed.
+The detail router ended with no violation, the antenna checker found no net
+violation, and detailed placement reported no padding violation
+(build/block/logs, 5_2_route.log and 3_5_place_dp.log of the same run).
 
 .. image:: block.png
    :width: 600px
 
 The picture is written by ``make block_picture``, which renders
-build/block/6_final.gds in KLayout's batch mode. The one shown was rendered
-from the build of the same CI run. The three clusters of long cells are the
+build/block/6_final.gds in KLayout's batch mode. Rendered again from the build
+at 7169e10, it came out byte for byte the same. The three clusters of long cells are the
 rings; decap cells fill the rest of the rows.
 
 Problems met

@@ -289,6 +289,32 @@ again on the extracted netlists once its part exists.
        knee inside the ring may differ.
      - charlie bench, rows charlie_knee_fall and charlie_knee_rise;
        doc/cells/sw_cstage.rst, Charlie diagram
+   * - 25
+     - sw_norl and sw_norr have the same function and no cell_footprint, so
+       with the platform's MATCH_CELL_FOOTPRINT OpenROAD's report_equiv_cells
+       listed them as equivalent, and a resizer could exchange Left for
+       Right.
+     - high
+     - Every cell has its own cell_footprint, following the kit's naming,
+       and the ring stages are dont_use, since they are placed by hand.
+     - tests/liberty_views.test, on lib/tt and lib/ss in OpenROAD
+   * - 26
+     - The Liberty gives sdf_cond on every arc, so an SDF written from it
+       holds COND entries that unconditional specify paths cannot take.
+     - medium
+     - Each arc is a conditional specify path named by its sdf_cond. A run
+       in iverilog 13 shows that it skips COND entries and keeps the
+       model's own delays; the generator says so.
+     - tests/verilog_gen.test, groups 1 and 4
+   * - 27
+     - No netlist of the cells was shipped for LVS of a block that uses
+       them, and the statetable's internal node IQ was not declared, so
+       OpenSTA listed it as a port of unknown direction.
+     - medium
+     - A CDL netlist of each cell is written from its schematic and named
+       in the block's CDL_FILE; IQ is an internal pin, as in the kit. The
+       kit's LVS deck on the whole block is not run in CI.
+     - signoff rebuilt (cdl/*.cdl); tests/cdl.test; tests/liberty_views.test
 
 Rows 11 to 13 come from the second reading and were found by reasoning; none
 was simulated here, because the parts they concern are not built yet. Row 14
@@ -297,7 +323,8 @@ Magic's DRC and by reading the kit's rules while drawing the NOR stages, row
 17 on the NOR bench after extraction, row 18 while characterising, row 19
 by signoff's DRC of the routed block, row 20 in Magic's log while writing the
 tiler, row 21 from the extracted rings, rows 22 and 23 on the ring
-benches, and row 24 on the Charlie bench.
+benches, row 24 on the Charlie bench, and rows 25 to 27 by loading the
+views into OpenROAD, OpenSTA and iverilog.
 
 Checked and found sound in the first review: the handshake table and token
 convention, the forward input arriving last, the Left and Right mechanism,
