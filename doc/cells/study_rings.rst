@@ -178,9 +178,18 @@ is the drafting of Temporal Properties of Self-Timed Rings (section 3.3); that
 paper's C-element ring (section 5.2) also clustered into bursts. We take the
 cause to be Y's slow return to its rail after each R edge has kicked it,
 since only the long-channel keeper pulls it back, but no bench here separates
-that cause from others. A one-off numpy reading of the ten-lap CI runs at tt
-(commit fd6b930, stages away from the turns, straight-line fits of each
-stage's delay against the lead of R over F) shows the effect itself:
+that cause from others. The effect itself shows in ten-lap runs at tt at
+commit 7169e10, read with the scripts of commit 8b23acb (the ring bench and
+netlists are the same at both): after ``make extracted_rings``,
+``tclsh bench/ring.tcl sw_ring17c 10 -corner tt -folder
+build/ring_stage_timing/sw_ring17c`` and then ``$PYTHON_EXE
+tools/ring_stage_timing.py build/ring_stage_timing/sw_ring17c/ring/ring.raw
+--vdd 1.2``, and likewise for the other two rings. The reading takes every
+edge after the first 5 ns of the stages away from the turns (all but 0, 8, 9
+and 16) and fits each stage's delay from F against the lead of R over F with
+a straight line of its own intercept, the stages sharing one slope. The table
+gives the slopes (rise_slope and fall_slope) with their standard errors in
+brackets, and the range of the leads (off_turns_lead):
 
 .. list-table::
    :header-rows: 1
@@ -190,22 +199,23 @@ stage's delay against the lead of R over F) shows the effect itself:
      - Y falling (ps per 100 ps)
      - Leads (ps)
    * - sw_ring17c
-     - -0.01
-     - 0.19
-     - 498 to 773
+     - -0.02 (0.04)
+     - 0.26 (0.04)
+     - 496 to 773
    * - sw_ring17l
-     - 0.12
-     - 0.10
+     - 0.14 (0.02)
+     - 0.095 (0.005)
      - 602 to 971
    * - sw_ring17r
-     - -0.06
-     - -0.01
+     - -0.06 (0.02)
+     - -0.011 (0.008)
      - 649 to 941
 
 A positive slope is drafting: a token with a short gap ahead runs faster and
-closes it. What the K nodes add is sw_ring17l against sw_ring17r, about
-0.1 to 0.2 ps per 100 ps of lead, since the two stages differ only in the
-order of their series PMOS.
+closes it. In sw_ring17c only the falling edge drafts; its rising slope is
+within its standard error of zero. What the K nodes add is sw_ring17l against
+sw_ring17r, about 0.1 to 0.2 ps per 100 ps of lead, since the two stages
+differ only in the order of their series PMOS.
 
 The drift figure is a straight line over all 200 lap pairs, so in the two
 bunching rings it averages the bunching with the long settled tail; the
@@ -218,10 +228,14 @@ slower at tt than it started.
 Lap time against the Liberty
 ----------------------------
 
-A hand calculation from the Liberty checks the lap time's scale. We read the
-raw file of the ring_c run at tt in the CI run of commit fd6b930 once with
-numpy, over every edge after the first 5 ns: the delays and leads from every
-stage, the slews from the stages off the turns (all but 0, 8, 9 and 16).
+A hand calculation from the Liberty checks the lap time's scale. The ring
+column is the same reading of the sw_ring17c run above, over every edge after
+the first 5 ns: the delays and leads from every stage, the slews from the
+stages off the turns, and the lap as half of every two-lap path of a token
+inside that window, which averages the three tokens and cancels the rise and
+fall difference. The Liberty column is ``tclsh tools/ring_stage_liberty.tcl
+lib/tt/swdraft_tt.lib sw_cstage 170.67 125.08`` at 8b23acb, whose
+last two arguments are the ring's rise and fall slews in ps.
 
 .. list-table::
    :header-rows: 1
@@ -230,23 +244,23 @@ stage, the slews from the stages off the turns (all but 0, 8, 9 and 16).
      - Ring
      - Liberty, tt
    * - Y rise, 20 to 80 %
-     - 170 ps
+     - 171 ps
      -
    * - Y fall, 20 to 80 %
      - 125 ps
      -
    * - F rising to Y falling, R low
      - 166 ps
-     - 157 ps at 0.170 ns and 5.5 fF
+     - 158 ps at 0.171 ns and 5.5 fF
    * - F falling to Y rising, R high
      - 177 ps
      - 151 ps at 0.125 ns and 5.5 fF
    * - Lead of R over F
-     - 630 ps (460 to 770)
+     - 629 ps (459 to 773)
      - 5 ns
    * - Lap, 17 stages
-     - 2.91 ns
-     - 2.62 ns
+     - 2.916 ns
+     - 2.625 ns
 
 The load is the F and R pin capacitances of the Liberty, 2.77 and 2.75 fF,
 since each cell's own wiring is in its characterised netlist; the Liberty
