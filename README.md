@@ -92,18 +92,18 @@ signoff's rebuilt check compares build/lib with lib/.
 char/char.tcl runs one ngspice process a core (`nproc`), each on its own run
 folder and one slew of the grid, and prints its CPU and wall time by corner.
 `.ci/run` prints the wall time of each step. These are from
-`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 92c0819
+`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 01eedf4
 with an empty HOME, while another clone ran `make ring17` and `make check` on
 four other cores of the same eight-core machine:
 
 | Step | Wall | CPU |
 |---|---|---|
 | install and build | 11 s | |
-| characterisation, with extraction | 403 s | tt 368 s in 24 ngspice runs (193 s wall), ss 388 s in 24 (206 s wall) |
-| routed block, the OpenROAD flow | 73 s | |
-| unit tests | 99 s | |
-| signoff run, with the ring and Charlie benches | 476 s | |
-| end to end | 17 min 42 s | not measured |
+| characterisation, with extraction | 380 s | tt 368 s in 24 ngspice runs (190 s wall), ss 367 s in 24 (186 s wall) |
+| routed block, the OpenROAD flow | 79 s | |
+| unit tests | 124 s | |
+| signoff run, with the ring and Charlie benches | 523 s | |
+| end to end | 18 min 37 s | not measured |
 
 The Charlie bench takes about 63 s of CPU at tt and 76 s at ss
 (doc/reports/charlie.rst).
