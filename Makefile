@@ -186,6 +186,17 @@ study: extracted_rings
 charlie: extracted_rings
 	tclsh bench/charlie.tcl -report
 
+# the kit reference stage at every corner, on the kit cells as signoff
+# extracts them, and the page doc/reports/kit_stage.rst
+.PHONY: kit_stage
+KIT_STAGE_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_mux2_1
+
+kit_stage:
+	@mkdir -p $(BUILD)
+	signoff extract $(CONFIG) $(KIT_STAGE_CELLS) > $(BUILD)/extract_kit_stage.log 2>&1 \
+	    || { cat $(BUILD)/extract_kit_stage.log; exit 1; }
+	tclsh bench/kit_stage.tcl -report
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
