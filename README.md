@@ -73,8 +73,9 @@ doc/reports/charlie.rst and its plot, two ngspice runs at a time; a timed run
 at commit c17664f took 1 min 42 s. `make test` runs the unit tests alone, `make lef`
 and `make cdl` copy freshly written LEF and CDL into lef/ and cdl/ for commit,
 `make pictures` renders the layout pictures of the datasheets from the built
-GDS (tools/cell_picture.py), and `make reports` rewrites the generated pages in
-doc/reports from their benches.
+GDS (tools/cell_picture.py), `make kit_stage` measures the kit reference stage
+of bench/kit_stage.sp and rewrites doc/reports/kit_stage.rst, and `make reports`
+rewrites the generated pages in doc/reports from their benches.
 
 `make block` runs the OpenROAD flow on the routed block into build/block,
 where signoff's routed check reads it, and `make block_picture` renders the
