@@ -405,35 +405,6 @@ proc charlie::page_text {corners results command revision} {
     return [join [lrange $lines 0 end-1] \n]
 }
 
-proc charlie::arguments {arguments} {
-    set usage "usage: tclsh bench/charlie.tcl \[-report\] \[-corners LIST\]"
-    set settings [dict create report 0 corners [dict keys [ngspice::corners]]]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        switch -- $option {
-            -report {
-                dict set settings report 1
-            }
-            -corners {
-                if {![llength $arguments]} {
-                    error $usage
-                }
-                set arguments [lassign $arguments value]
-                foreach corner $value {
-                    if {![dict exists [ngspice::corners] $corner]} {
-                        error "no corner $corner in the specification"
-                    }
-                }
-                dict set settings corners $value
-            }
-            default {
-                error $usage
-            }
-        }
-    }
-    return $settings
-}
-
 # every corner outside signoff, on the netlists make extracted wrote
 proc charlie::local {settings} {
     variable root
@@ -485,7 +456,7 @@ proc charlie::local {settings} {
 
 proc charlie::main {arguments} {
     if {[llength $arguments]} {
-        local [arguments $arguments]
+        local [ngspice::report_arguments bench/charlie.tcl $arguments]
         return
     }
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {

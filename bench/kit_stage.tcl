@@ -824,39 +824,10 @@ proc kit_stage::page_text {corners results area command revision} {
     return [join $lines \n]
 }
 
-proc kit_stage::arguments {arguments} {
-    set usage "usage: tclsh bench/kit_stage.tcl \[-report\] \[-corners LIST\]"
-    set settings [dict create report 0 corners [dict keys [ngspice::corners]]]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        switch -- $option {
-            -report {
-                dict set settings report 1
-            }
-            -corners {
-                if {![llength $arguments]} {
-                    error $usage
-                }
-                set arguments [lassign $arguments value]
-                foreach corner $value {
-                    if {![dict exists [ngspice::corners] $corner]} {
-                        error "no corner $corner in the specification"
-                    }
-                }
-                dict set settings corners $value
-            }
-            default {
-                error $usage
-            }
-        }
-    }
-    return $settings
-}
-
 proc kit_stage::main {arguments} {
     variable root
     variable page
-    set settings [arguments $arguments]
+    set settings [ngspice::report_arguments bench/kit_stage.tcl $arguments]
 
     # Read the commit first: the page written below would make it read as
     # changed.

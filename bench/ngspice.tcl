@@ -51,6 +51,36 @@ proc ngspice::corners {{path ""}} {
     return $corners
 }
 
+# options of a bench run outside signoff
+proc ngspice::report_arguments {script arguments} {
+    set usage "usage: tclsh $script \[-report\] \[-corners LIST\]"
+    set settings [dict create report 0 corners [dict keys [corners]]]
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -report {
+                dict set settings report 1
+            }
+            -corners {
+                if {![llength $arguments]} {
+                    error $usage
+                }
+                set arguments [lassign $arguments value]
+                foreach corner $value {
+                    if {![dict exists [corners] $corner]} {
+                        error "no corner $corner in the specification"
+                    }
+                }
+                dict set settings corners $value
+            }
+            default {
+                error $usage
+            }
+        }
+    }
+    return $settings
+}
+
 # deck header of one corner
 proc ngspice::header {corner} {
     set corners [corners]

@@ -37,4 +37,27 @@ test ngspice-1.5 {a corner the specification does not name fails} -body {
     ngspice::header nocorner
 } -returnCodes error -result {no corner nocorner in the specification}
 
+
+# options of a bench run outside signoff
+
+test ngspice-2.1 {no option runs every corner without the report} -body {
+    ngspice::report_arguments bench/x.tcl {}
+} -result {report 0 corners {tt ss}}
+
+test ngspice-2.2 {-report and -corners} -body {
+    ngspice::report_arguments bench/x.tcl {-corners ss -report}
+} -result {report 1 corners ss}
+
+test ngspice-2.3 {a corner the specification does not name fails} -body {
+    ngspice::report_arguments bench/x.tcl {-corners {tt nokit}}
+} -returnCodes error -result {no corner nokit in the specification}
+
+test ngspice-2.4 {-corners with no list fails} -body {
+    ngspice::report_arguments bench/x.tcl {-report -corners}
+} -returnCodes error -result {usage: tclsh bench/x.tcl [-report] [-corners LIST]}
+
+test ngspice-2.5 {an unknown option fails} -body {
+    ngspice::report_arguments bench/x.tcl {-laps 3}
+} -returnCodes error -result {usage: tclsh bench/x.tcl [-report] [-corners LIST]}
+
 cleanupTests
