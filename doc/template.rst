@@ -30,14 +30,16 @@ Ring-stage width
 ----------------
 
 Every ring stage has the same width, so that any stage can replace any other
-and a ring tiles by abutment alone. The widest stage of the plan, sw_rstage,
-sets it: the NOR-Left core (two input inverters, two NOR2 gates, short-channel
-drivers on both edges of the latch node, the keeping pair and the output
-inverter) comes to 22 transistors, and RST and LD, which force the latch and
-hold both decisions off, add about ten more. The kit's latches and flip-flops
-take 0.35 to 0.45 um a transistor, so at 0.40 um the core needs 12.8 um; the
-two K pin vias at the right edge need one more site. The width is 28 sites,
-13.44 um.
+and a ring tiles by abutment alone. The widest stage, sw_rstage, sets it. Its
+32 transistors stand on 17 poly columns with shared diffusion, and its devices
+span 12.725 um; 27 sites, 12.96 um, leave 0.11 and 0.125 um at its sides, over half
+of the 0.21 um Activ space, so that two stages abut with their diffusions
+0.22 um apart. 26 sites are shorter than the devices. The plan allows 28
+sites at most, which is where the template stood before sw_rstage was drawn:
+that figure came from the kit's 0.35 to 0.45 um a transistor in its latches
+and flip-flops and one more site for the K pin vias. The other ring stages
+were redrawn at 27 sites and signed off again; their devices end well inside
+(doc/cells).
 
 Tracks
 ------
@@ -70,8 +72,8 @@ Tracks
      - 1.68
      - reset of the macro
    * - Metal3
-     - LD high, LD low
-     - 2.52, 3.36
+     - LD low, LD high
+     - 2.10, 2.52
      - the macro's two load lines
    * - Metal3
      - KS
@@ -92,12 +94,19 @@ its straps crosses them, over any cell. The Metal2 pad of that stack is
 Metal2 edge may come within 0.355 um of a rail centre and no Metal3 edge
 within 0.31 um. The top Metal2 track, at 3.36 um, breaks that rule: the first
 NOR-stage layouts had KS there, and the routed block put a rail via 0.17 um
-from it (design review, row 19). KS now runs on Metal3 at 2.94 um, between
+from it (design review, row 19). KS now runs on Metal3 at 2.94 um, above
 the two load lines, and rises to it from the set gate through a Via1 and Via2
 stack. No Metal2 track lower down is free across a NOR stage. KZ keeps
 Metal2 at 2.94 um with its via in place. A Via1 under either K track lands
-clear of the rails' Metal1. Tests template-4.6 and template-4.10 to 4.12 hold
-these rules.
+clear of the rails' Metal1.
+
+A Metal3 track that a cell ties down to with a Via2 needs the same room on
+Metal2 for the via's landing. The load lines were first at 2.52 and 3.36 um;
+a Via2 on the upper one puts LD's Metal2 0.17 um from the rail via's Metal2
+pad, and sw_rstage, drawn that way, would have broken the Metal2 space
+wherever a strap crossed its LD column. The lower load line is now at 2.10 um,
+and the 3.36 um track carries no net that a cell ties down to. Tests
+template-4.6 and template-4.10 to 4.14 hold these rules.
 
 Track wires are 0.21 um wide, so that a via cut is enclosed on both sides,
 and lie on the router's 0.42 um grid. In a ring row the forward track of one

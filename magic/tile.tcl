@@ -100,8 +100,10 @@ proc tile::ring {name stage {stages 17} {row_length 9}} {
     place sw_tapcap $right1 0
 
     # Turn row 2 by 180 degrees, so that its stages run right to left and
-    # abutment still joins Y to F and R. Centred, it makes both turns as long.
-    set left2 [expr {($row_length - $second_row) * $stage_width / 2.0}]
+    # abutment still joins Y to F and R. Centre it to the site below, so that
+    # the tap contacts of both rows meet on the site grid under the shared
+    # rail; the two turns then differ by at most half a site.
+    set left2 [expr {floor(($row_length - $second_row) * $stage_width / 2.0 / $site_width + 1e-6) * $site_width}]
     set right2 [expr {$left2 + $second_row * $stage_width}]
     place sw_tapcap $left2 [expr {2 * $row_height}] 1
     for {set j 0} {$j < $second_row} {incr j} {

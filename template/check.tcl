@@ -10,10 +10,10 @@ namespace eval template {
         site_name site_width row_height rail_width
         nwell_bottom nwell_top psd_bottom psd_top
         ptap_top ntap_bottom ndiff_bottom ndiff_top pgate_bottom pgate_top
-        rstage_transistors kit_um_per_transistor kpin_room ring_stage_width
+        ring_stage_sites ring_stage_sites_most ring_stage_width
         track_forward track_reverse track_kz handshake_separation
         via1_landing metal1_space
-        track_vb track_rst track_ldhigh track_ks track_ldlow track_width
+        track_vb track_rst track_ldlow track_ldhigh track_ks track_width
         rail_via_metal2 rail_via_metal3
         metal2_width metal2_space metal3_width metal3_space track_pitch
         nwell_to_ndiff nwell_over_pdiff gate_to_tap psd_bloat ptap_psd_overhang psd_to_ngate
@@ -170,9 +170,9 @@ proc template::problems {} {
     if {[off_multiple $ring_stage_width $site_width]} {
         lappend problems "The ring-stage width [um $ring_stage_width] is not a whole number of [um $site_width] sites."
     }
-    set least [expr {$rstage_transistors * $kit_um_per_transistor + $kpin_room}]
-    if {[less $ring_stage_width $least]} {
-        lappend problems "The ring-stage width [um $ring_stage_width] is below [um $least], room for $rstage_transistors transistors at [um $kit_um_per_transistor] each and [um $kpin_room] for the K pins."
+    set most [expr {$ring_stage_sites_most * $site_width}]
+    if {[less $most $ring_stage_width]} {
+        lappend problems "The ring-stage width [um $ring_stage_width] is over [um $most], the plan's $ring_stage_sites_most sites."
     }
 
     # tap contacts, one a site
@@ -185,7 +185,20 @@ proc template::problems {} {
 
     # tracks
     set problems [track_rules Metal2 {forward reverse kz} $metal2_width $metal2_space $rail_via_metal2 $problems]
-    set problems [track_rules Metal3 {vb rst ldhigh ks ldlow} $metal3_width $metal3_space $rail_via_metal3 $problems]
+    set problems [track_rules Metal3 {vb rst ldlow ldhigh ks} $metal3_width $metal3_space $rail_via_metal3 $problems]
+
+    # Via2 landings on Metal2 under the Metal3 tracks that cells tie down to
+    set landed {}
+    foreach name {ldlow ldhigh ks} {
+        set y [set track_$name]
+        set gap [expr {min($y, $row_height - $y) - $track_width / 2.0 - $rail_via_metal2 / 2.0}]
+        if {[less $gap $metal2_space]} {
+            lappend landed "$name ([um $gap])"
+        }
+    }
+    set problems [found $problems $landed \
+        "The Metal2 landing of a Via2 on track %s comes nearer a rail via's Metal2 pad than the [um $metal2_space] Metal2 space." \
+        "The Metal2 landings of Via2s on tracks %s come nearer a rail via's Metal2 pad than the [um $metal2_space] Metal2 space."]
 
     # Via1 landings clear of the rails; KS drops a Via1 and Via2 stack onto its track
     set rail_edge [expr {$rail_width / 2.0 + $via1_landing / 2.0}]

@@ -38,14 +38,11 @@ namespace eval template {
     variable pgate_top      3.30
     variable gate_contact_y 1.68
 
-    # Every ring stage is as wide as sw_rstage, the largest, which is not drawn
-    # yet. A NOR-Left stage with RST and LD has about 32 transistors, the kit's
-    # latches and flip-flops take 0.35 to 0.45 um a transistor, and the two K
-    # pin vias need one more site at the right edge.
-    variable rstage_transistors 32
-    variable kit_um_per_transistor 0.40
-    variable kpin_room 0.48
-    variable ring_stage_sites 28
+    # Every ring stage is as wide as sw_rstage, the widest: its devices span
+    # 12.725 um, which leaves 0.11 um, just over half the Activ space, at each
+    # side of 27 sites. The plan allows it no more than 28.
+    variable ring_stage_sites 27
+    variable ring_stage_sites_most 28
     variable ring_stage_width [expr {$ring_stage_sites * $site_width}]
 
     # Metal2 tracks, centre y. Keep forward and reverse three pitches apart:
@@ -59,12 +56,14 @@ namespace eval template {
     variable via1_landing   0.21
     variable metal1_space   0.18
 
-    # Metal3 tracks, centre y
+    # Metal3 tracks, centre y. Each load line takes a Via2 down to LD's
+    # Metal2, so it keeps that landing clear of the rail vias' Metal2 pads;
+    # the top track, 3.36, does not, and carries no load line.
     variable track_vb       0.84
     variable track_rst      1.68
+    variable track_ldlow    2.10
     variable track_ldhigh   2.52
     variable track_ks       2.94
-    variable track_ldlow    3.36
 
     # The routed block's power grid drops Via1 and Via2 onto the rails wherever
     # a strap crosses them, over any cell, with pads of these heights on Metal2

@@ -47,16 +47,23 @@ test template-2.2 {a row 0.01 um higher than CoreSite} -body {
 
 # ring-stage width
 
-test template-3.1 {one site short of the ring-stage minimum} -body {
+test template-3.1 {one site over the plan's ring-stage width} -body {
     template_test::problems {
-        set template::ring_stage_sites 27
-        set template::ring_stage_width [expr {27 * $template::site_width}]
+        set template::ring_stage_sites 29
+        set template::ring_stage_width [expr {29 * $template::site_width}]
     }
-} -match one_problem -result {The ring-stage width 12.96 um is below 13.28 um, *}
+} -match one_problem -result {The ring-stage width 13.92 um is over 13.44 um, the plan's 28 sites.}
+
+test template-3.3 {the plan's ring-stage width itself} -body {
+    template_test::problems {
+        set template::ring_stage_sites 28
+        set template::ring_stage_width [expr {28 * $template::site_width}]
+    }
+} -result {}
 
 test template-3.2 {a ring-stage width 0.01 um off the site grid} -body {
-    template_test::problems {set template::ring_stage_width 13.45}
-} -match one_problem -result {The ring-stage width 13.45 um is not a whole number of 0.48 um sites.}
+    template_test::problems {set template::ring_stage_width 12.97}
+} -match one_problem -result {The ring-stage width 12.97 um is not a whole number of 0.48 um sites.}
 
 # tracks
 
@@ -74,10 +81,7 @@ test template-4.3 {Metal2 space 0.01 um more than the track pitch allows} -body 
 
 test template-4.4 {Metal3 space 0.01 um more than the track pitch allows} -body {
     template_test::problems {set template::metal3_space 0.22}
-} -result [list \
-    {Metal3 track ldlow (0.215 um) comes nearer a rail via's pad than the 0.22 um Metal3 space.} \
-    {Metal3 track pairs ldhigh/ks (0.42 um) and ks/ldlow (0.42 um) are nearer than 0.43 um, the track width plus the Metal3 space.} \
-]
+} -match one_problem -result {Metal3 track pairs rst/ldlow (0.42 um), ldlow/ldhigh (0.42 um) and ldhigh/ks (0.42 um) are nearer than 0.43 um, *}
 
 test template-4.5 {a Metal2 track moved 0.01 um toward its neighbour} -body {
     template_test::problems {set template::track_kz 2.93}
@@ -86,9 +90,12 @@ test template-4.5 {a Metal2 track moved 0.01 um toward its neighbour} -body {
     {Metal2 track pair reverse/kz (0.41 um) is nearer than 0.42 um, the track width plus the Metal2 space.} \
 ]
 
-test template-4.6 {a rail via's Metal2 pad 0.01 um higher than the top Metal2 track allows} -body {
+test template-4.6 {a rail via's Metal2 pad 0.01 um higher than the top Metal2 track and KS's Via2 landing allow} -body {
     template_test::problems {set template::rail_via_metal2 1.06}
-} -match one_problem -result {Metal2 track kz (0.205 um) comes nearer a rail via's pad than the 0.21 um Metal2 space.}
+} -result [list \
+    {Metal2 track kz (0.205 um) comes nearer a rail via's pad than the 0.21 um Metal2 space.} \
+    {The Metal2 landing of a Via2 on track ks (0.205 um) comes nearer a rail via's Metal2 pad than the 0.21 um Metal2 space.} \
+]
 
 test template-4.7 {a Metal2 minimum width 0.01 um above the track width} -body {
     template_test::problems {set template::metal2_width 0.22}
@@ -102,9 +109,9 @@ test template-4.9 {forward and reverse tracks one grid step nearer than the sepa
     template_test::problems {set template::track_reverse 2.10}
 } -match one_problem -result {The forward and reverse tracks are 0.84 um apart, less than 1.26 um.}
 
-test template-4.10 {a rail via's Metal3 pad 0.01 um higher than the top Metal3 track allows} -body {
-    template_test::problems {set template::rail_via_metal3 0.22}
-} -match one_problem -result {Metal3 track ldlow (0.205 um) comes nearer a rail via's pad than the 0.21 um Metal3 space.}
+test template-4.10 {a rail via's Metal3 pad 0.01 um higher than the outer Metal3 tracks allow} -body {
+    template_test::problems {set template::rail_via_metal3 1.06}
+} -match one_problem -result {Metal3 tracks vb (0.205 um) and ks (0.205 um) come nearer a rail via's pad than the 0.21 um Metal3 space.}
 
 test template-4.11 {rails 0.01 um wider than the Via1 landings under the K tracks allow} -body {
     template_test::problems {set template::rail_width 1.12}
@@ -116,6 +123,15 @@ test template-4.12 {KZ on the top Metal2 track, where the first NOR-stage layout
     {Metal2 track kz (0.17 um) comes nearer a rail via's pad than the 0.21 um Metal2 space.} \
     {A Via1 under track kz (0.095 um) lands nearer a rail than the 0.18 um Metal1 space.} \
 ]
+
+test template-4.13 {the lower load line on the top Metal3 track, where LD's Via2 landing meets the rail via's pad} -body {
+    template_test::problems {set template::track_ldlow 3.36}
+} -match one_problem -result {The Metal2 landing of a Via2 on track ldlow (0.17 um) comes nearer a rail via's Metal2 pad than the 0.21 um Metal2 space.}
+
+test template-4.14 {rail via pads as high as the tracks and landings allow} -body {
+    list [template_test::problems {set template::rail_via_metal2 1.05}] \
+        [template_test::problems {set template::rail_via_metal3 1.05}]
+} -result {{} {}}
 
 # device bands
 
