@@ -197,6 +197,16 @@ kit_stage:
 	    || { cat $(BUILD)/extract_kit_stage.log; exit 1; }
 	tclsh bench/kit_stage.tcl -report
 
+# sw_rstage's reset, nor and held-K benches at every corner, on the cells as
+# signoff extracts them, and the page doc/reports/rstage.rst
+.PHONY: rstage
+RSTAGE_CELLS := sw_norl sw_norr sw_rstage
+
+rstage: $(RSTAGE_CELLS:%=$(BUILD)/gds/%.gds) $(RSTAGE_CELLS:%=$(BUILD)/xschem/%.spice)
+	signoff extract $(CONFIG) $(RSTAGE_CELLS) sg13g2_inv_1 > $(BUILD)/extract_rstage.log 2>&1 \
+	    || { cat $(BUILD)/extract_rstage.log; exit 1; }
+	tclsh bench/rstage.tcl -report
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true

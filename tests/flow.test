@@ -88,7 +88,7 @@ namespace eval flow_test {
 
 test flow-1.1 {the Makefile's list is [library] cells of signoff/swdraft.toml} -body {
     flow_test::cells committed [flow_test::text [file join $flow_test::root signoff swdraft.toml]]
-} -result {sw_cstage sw_norl sw_norr sw_tapcap}
+} -result {sw_cstage sw_norl sw_norr sw_rstage sw_tapcap}
 
 test flow-1.2 {an empty list stops make} -body {
     flow_test::cells empty "\[library\]\ncells = \[\]\n"
@@ -132,21 +132,21 @@ test flow-2.2 {sourcing it pads the ring stages one site each side} -body {
     } finally {
         interp delete $interp
     }
-} -result {{-masters {sw_cstage sw_norl sw_norr} -left 1 -right 1}}
+} -result {{-masters {sw_cstage sw_norl sw_norr sw_rstage} -left 1 -right 1}}
 
-test flow-2.3 {in OpenROAD, the block's 15 stages are marked by master and nothing else} -body {
+test flow-2.3 {in OpenROAD, the block's 20 stages are marked by master and nothing else} -body {
     flow_test::openroad [file join $flow_test::root block sw_block.v] sw_block "
         source [file join $flow_test::root lib swdraft_openroad.tcl]
         list \[swdraft::keep_stages\] \[eval {$flow_test::marked}\]
     "
-} -result {15 {c_stage0 c_stage1 c_stage2 c_stage3 c_stage4 l_stage0 l_stage1 l_stage2 l_stage3 l_stage4 r_stage0 r_stage1 r_stage2 r_stage3 r_stage4}}
+} -result {20 {c_stage0 c_stage1 c_stage2 c_stage3 c_stage4 l_stage0 l_stage1 l_stage2 l_stage3 l_stage4 r_stage0 r_stage1 r_stage2 r_stage3 r_stage4 s_stage0 s_stage1 s_stage2 s_stage3 s_stage4}}
 
 test flow-2.4 {the block's hook marks the stages and the observation buffers} -body {
     flow_test::openroad [file join $flow_test::root block sw_block.v] sw_block "
         source [file join $flow_test::root block dont_touch_cells.tcl]
         llength \[eval {$flow_test::marked}\]
     "
-} -result 18
+} -result 24
 
 test flow-2.5 {in a design with no ring stage the library marks nothing and the block's hook fails} -body {
     set verilog [flow_test::write [file join $flow_test::folder kit_only.v] \

@@ -108,9 +108,9 @@ test layout-1.2 {ring stages are the template's ring-stage width} -body {
 
 # the comparison itself
 
-test layout-1.3 {the library lists every slice, and the three stages are ring stages} -body {
+test layout-1.3 {the library lists every slice, and the four stages are ring stages} -body {
     list [layout_test::cells] [layout_test::ring_stages]
-} -result {{sw_cstage sw_norl sw_norr sw_tapcap} {sw_cstage sw_norl sw_norr}}
+} -result {{sw_cstage sw_norl sw_norr sw_rstage sw_tapcap} {sw_cstage sw_norl sw_norr sw_rstage}}
 
 test layout-2.1 {a pSD edge 0.002 um off is found} -body {
     set kit [layout_test::figures sg13g2_inv_1]
