@@ -116,8 +116,10 @@ proc datasheet::row_at {table slew what} {
     error [format "%s has no slew %.10g ns in its index" $what $slew]
 }
 
-# {label output edge related when delay transition} of each timing arc, with
-# the delay and transition rows at one slew, in ns, and the loads in pF
+# {label output edge related when delay transition type} of each timing arc,
+# with the delay and transition rows at one slew, in ns, and the loads in pF.
+# Where one input makes one output edge under two whens, each label names its
+# when.
 proc datasheet::arcs {library cell slew} {
     set arcs {}
     set loads {}
@@ -129,6 +131,10 @@ proc datasheet::arcs {library cell slew} {
             set when ""
             if {[libread::has $timing when]} {
                 set when [libread::attribute $timing when]
+            }
+            set type combinational
+            if {[libread::has $timing timing_type]} {
+                set type [libread::attribute $timing timing_type]
             }
             set label "$related to $output"
             set found 0
@@ -151,7 +157,7 @@ proc datasheet::arcs {library cell slew} {
                     }
                     lappend rows [row_at $table $slew "$kind of $what at line [lindex $group 0 4]"]
                 }
-                lappend arcs [list "$label $edge" $output $edge $related $when {*}$rows]
+                lappend arcs [list "$label $edge" $output $edge $related $when {*}$rows $type]
                 incr found
             }
             if {!$found} {
@@ -162,6 +168,13 @@ proc datasheet::arcs {library cell slew} {
     if {![llength $arcs]} {
         error "$cell has no timing arc"
     }
+    set labels [lmap arc $arcs {lindex $arc 0}]
+    set arcs [lmap arc $arcs {
+        if {[llength [lsearch -all -exact $labels [lindex $arc 0]]] > 1} {
+            lset arc 0 "[lindex $arc 0] when [lindex $arc 4]"
+        }
+        set arc
+    }]
     return [list [lsort -index 0 $arcs] $loads]
 }
 
@@ -238,10 +251,14 @@ proc datasheet::pin_table {sweeps} {
     page::table [list Pin Direction {Liberty figure} {*}[lmap corner $corners {string cat $corner " (fF)"}]] $rows
 }
 
-# delay and transition against load at one corner; a load above an output's
-# max_capacitance is marked
-proc datasheet::arc_table {sweep} {
+# delay and transition against load at one corner, of the arcs from some
+# inputs; a load above an output's max_capacitance is marked
+proc datasheet::arc_table {sweep inputs} {
     lassign $sweep slew ring arcs loads ports
+    set arcs [lmap arc $arcs {
+        if {[lindex $arc 3] ni $inputs} continue
+        set arc
+    }]
     set header [list {Load (fF)}]
     foreach arc $arcs {
         lassign $arc label output edge
@@ -262,7 +279,7 @@ proc datasheet::arc_table {sweep} {
             lset row 0 "[lindex $row 0] *"
         }
         foreach arc $arcs {
-            lassign $arc label output edge related when delays transitions
+            lassign $arc label output edge related when delays transitions type
             lappend row [format %.1f [expr {[lindex $delays $column] * 1e3}]] \
                 [format %.1f [expr {[lindex $transitions $column] * 1e3}]]
         }
@@ -305,6 +322,7 @@ proc datasheet::pages {sources} {
         set timing {}
         set power {}
         set sweeps [dict create]
+        set states [dict create]
         dict for {corner reading} $readings {
             if {[catch {figures [dict get $reading library] [dict get $reading kit] $cell} figures]} {
                 error "$cell at $corner: $figures"
@@ -313,6 +331,10 @@ proc datasheet::pages {sources} {
                 error "$cell at $corner: $sweep"
             }
             dict set sweeps $corner $sweep
+            if {[catch {libread::leakage_states [dict get $reading library] $cell} found]} {
+                error "$cell at $corner: $found"
+            }
+            dict set states $corner $found
             set row [list $corner]
             foreach {name form} {slew %.1f load %.2f F_fall %.1f F_rise %.1f R_fall %.1f R_rise %.1f
                 inverter_fall %.1f inverter_rise %.1f gates %.2f} {
@@ -356,37 +378,90 @@ proc datasheet::pages {sources} {
         # arcs against load
         set first [lindex [dict values $sweeps] 0]
         set conditions [lmap arc [lindex $first 2] {
-            lassign $arc label output edge related when
+            lassign $arc label output edge related when delays transitions type
+            set condition "$related to $output $edge"
             if {$when eq ""} {
-                string cat $label ", with no condition"
+                append condition ", with no condition"
             } else {
-                string cat $label " when " $when
+                append condition " when " $when
             }
+            if {$type ne "combinational"} {
+                append condition " (a $type arc)"
+            }
+            set condition
         }]
-        append text [page::wrap "The tables below give every timing arc of the Liberty against the\
-            load, each at one row of its tables: the grid's input slew nearest the ring-neighbour slew,\
-            so the figures are the Liberty's own, not interpolated. Each arc has a delay column and a\
-            column for the transition of its output. The arcs hold under these conditions:\
-            [listed $conditions]."] \n\n
+        set groups [list {F R}]
+        foreach arc [lindex $first 2] {
+            if {[lindex $arc 3] ni [concat {*}$groups]} {
+                lappend groups [list [lindex $arc 3]]
+            }
+        }
+        set line "The tables below give every timing arc of the Liberty against the load, each at one\
+            row of its tables: the grid's input slew nearest the ring-neighbour slew, so the figures\
+            are the Liberty's own, not interpolated. Each arc has a delay column and a column for the\
+            transition of its output."
+        if {[llength $groups] > 1} {
+            append line " The arcs from F and R are in the first table of each corner, and those of\
+                [listed [lmap group [lrange $groups 1 end] {lindex $group 0}]] each in a table of\
+                [expr {[llength $groups] > 2 ? "their" : "its"}] own."
+        }
+        append text [page::wrap "$line The arcs hold under these conditions: [listed $conditions]."] \n\n
         dict for {corner sweep} $sweeps {
             lassign $sweep slew ring
-            lassign [arc_table $sweep] table marked
+            set tables {}
+            set marked 0
+            foreach inputs $groups {
+                lassign [arc_table $sweep $inputs] table mark
+                lappend tables $table
+                set marked [expr {$marked || $mark}]
+            }
             set line [format "At %s, input slew %.1f ps (ring-neighbour slew %.1f ps); delays and\
                 slews in ps." $corner \
                 [expr {$slew * 1e3}] [expr {$ring * 1e3}]]
             if {$marked} {
                 append line " A load marked * is above the output's max_capacitance."
             }
-            append text [page::wrap $line] \n\n $table \n\n
+            append text [page::wrap $line] \n\n [join $tables \n\n] \n\n
         }
 
         # power
         append text [page::wrap "Leakage is the Liberty's cell_leakage_power. The energies are the\
             internal energy of a Y edge that F causes, at the ring-neighbour point."] \n\n
-        append text [page::table {Corner {Leakage (pW)} {Y rise (fJ)} {Y fall (fJ)}} $power] \n
+        append text [page::table {Corner {Leakage (pW)} {Y rise (fJ)} {Y fall (fJ)}} $power] \n\n
+
+        # leakage states
+        append text [page::wrap "The Liberty gives the leakage of each state below, named by its\
+            when."] \n\n
+        append text [state_table $cell $states] \n
         dict set pages $cell $text
     }
     return $pages
+}
+
+# leakage of each state over the corners, from {corner {{when watts} ...}};
+# every corner must name the same states
+proc datasheet::state_table {cell states} {
+    set corners [dict keys $states]
+    set first [lindex $corners 0]
+    set whens [lmap state [dict get $states $first] {lindex $state 0}]
+    if {![llength $whens]} {
+        error "$cell at $first has no leakage_power state"
+    }
+    foreach corner [lrange $corners 1 end] {
+        set others [lmap state [dict get $states $corner] {lindex $state 0}]
+        if {$others ne $whens} {
+            error "$cell has leakage states [listed_or_none $others] at $corner, and [listed_or_none $whens] at $first"
+        }
+    }
+    set rows [lmap when $whens {list $when}]
+    foreach corner $corners {
+        set k 0
+        foreach state [dict get $states $corner] {
+            lset rows $k end+1 [format %.1f [lindex $state 1]]
+            incr k
+        }
+    }
+    page::table [list State {*}[lmap corner $corners {string cat $corner " (pW)"}]] $rows
 }
 
 # {path text} of each page that the sections change; every section must have

@@ -117,8 +117,10 @@ proc liberty::table {group header template values scale indent} {
 
 # One cell. A stage is a dict of area, leakage {when watts}, pins
 # {F {rise farads fall farads energy {rise joules fall joules}} R ...}, arcs
-# (list of {related edge when sense delay transition}, seconds) and power
-# {related {rise joules fall joules}}. A cell with no logic has only area.
+# (list of {related edge when sense delay transition ?type?}, seconds), power
+# (list of {related when {edge joules ...}}, when empty for a group of every
+# arc of its input), statetable {inputs {pins} table {{levels next} ...}} and
+# analog (ports with no logic). A cell with no logic has only area.
 proc liberty::cell {name cell header} {
     set text "  cell ($name) \{\n"
     append text "    area : [number [dict get $cell area]];\n"
@@ -142,26 +144,53 @@ proc liberty::cell {name cell header} {
         append text "    leakage_power () \{\n      value : [number [expr {$watts / 1e-12}]];\n      when : \"$when\";\n    \}\n"
     }
 
-    # state: Y falls on F high with R low, rises on F low with R high, and holds otherwise
-    append text "    statetable (\"F R\", \"IQ\") \{\n"
-    append text "      table : \"H L : - : L, \\\n               L H : - : H, \\\n               H H : - : N, \\\n               L L : - : N\";\n    \}\n"
+    # state
+    set rows [lmap row [dict get $cell statetable table] {
+        lassign $row levels next
+        string cat [join $levels] " : - : " $next
+    }]
+    append text "    statetable (\"[join [dict get $cell statetable inputs]]\", \"IQ\") \{\n"
+    append text "      table : \"[join $rows ", \\\n               "]\";\n    \}\n"
     append text "    pin (IQ) \{\n      direction : internal;\n      internal_node : \"IQ\";\n    \}\n"
 
     # output
     append text "    pin (Y) \{\n      direction : output;\n      state_function : \"IQ\";\n"
     append text "      max_capacitance : [number [max_capacitance [dict get $cell arcs] $header]];\n"
+    # Arcs of one input under one when, sense and type share a timing group.
+    set groups [dict create]
     foreach arc [dict get $cell arcs] {
-        lassign $arc related edge when sense delay transition
+        lassign $arc related edge when sense delay transition type
+        if {$type eq ""} {
+            set type combinational
+        }
+        set key [list $related $when $sense $type]
+        if {[dict exists $groups $key $edge]} {
+            error "two $edge arcs from $related when $when"
+        }
+        dict set groups $key $edge [list $delay $transition]
+    }
+    dict for {key edges} $groups {
+        lassign $key related when sense type
         append text "      timing () \{\n        related_pin : \"$related\";\n        timing_sense : $sense;\n"
-        append text "        timing_type : combinational;\n        when : \"$when\";\n        sdf_cond : \"[sdf $when]\";\n"
-        append text [table cell_$edge $header TIMING_DELAY_7x7ds1 $delay 1e-9 8]
-        append text [table ${edge}_transition $header TIMING_DELAY_7x7ds1 $transition 1e-9 8]
+        append text "        timing_type : $type;\n        when : \"$when\";\n        sdf_cond : \"[sdf $when]\";\n"
+        foreach edge {rise fall} {
+            if {![dict exists $edges $edge]} continue
+            lassign [dict get $edges $edge] delay transition
+            append text [table cell_$edge $header TIMING_DELAY_7x7ds1 $delay 1e-9 8]
+            append text [table ${edge}_transition $header TIMING_DELAY_7x7ds1 $transition 1e-9 8]
+        }
         append text "      \}\n"
     }
-    dict for {related energy} [dict get $cell power] {
+    foreach group [dict get $cell power] {
+        lassign $group related when energy
         append text "      internal_power () \{\n        related_pin : \"$related\";\n"
+        if {$when ne ""} {
+            append text "        when : \"$when\";\n"
+        }
         foreach edge {rise fall} {
-            append text [table ${edge}_power $header POWER_7x7ds1 [dict get $energy $edge] 1e-12 8]
+            if {[dict exists $energy $edge]} {
+                append text [table ${edge}_power $header POWER_7x7ds1 [dict get $energy $edge] 1e-12 8]
+            }
         }
         append text "      \}\n"
     }

@@ -388,6 +388,19 @@ proc libread::leakage {library cell} {
     number [attribute $group cell_leakage_power] "cell_leakage_power of $cell"
 }
 
+# {when watts} of each leakage_power group of a cell, in the Liberty's order
+proc libread::leakage_states {library cell} {
+    set found {}
+    foreach group [groups [cell $library $cell] leakage_power] {
+        if {![has $group when]} {
+            error "[title $group] of $cell has no when"
+        }
+        set when [attribute $group when]
+        lappend found [list $when [number [attribute $group value] "leakage_power of $cell when $when"]]
+    }
+    return $found
+}
+
 proc libread::capacitance {library cell pin} {
     set group [pin $library $cell $pin]
     number [attribute $group capacitance] "capacitance of $cell $pin"

@@ -112,9 +112,12 @@ proc verilog::bare {condition} {
     return $text
 }
 
-# {related condition rise fall} of each timing arc to Y, in the Liberty's order;
-# condition is empty for an arc with no when, and an arc given for one Y edge
-# only has that edge's delay for both
+# {related condition rise fall edge level type} of each timing arc to Y, in
+# the Liberty's order; condition is empty for an arc with no when, and an arc
+# given for one Y edge only has that edge's delay for both. edge is the edge of
+# the related pin that makes the arc and level the one Y takes: for a preset or
+# clear arc, the edge that asserts it; for a unate arc of one Y edge, the edge
+# that its sense gives; for others both are empty.
 proc verilog::arcs {library cell inputs slew load} {
     set found {}
     set seen {}
@@ -127,8 +130,24 @@ proc verilog::arcs {library cell inputs slew load} {
         if {$related ni $inputs} {
             error "$title of Y relates to $related, which is no input"
         }
-        if {[libread::has $group timing_type] && [libread::attribute $group timing_type] ne "combinational"} {
-            error "$title of Y has timing_type [libread::attribute $group timing_type], and the model takes combinational arcs only"
+        set type combinational
+        if {[libread::has $group timing_type]} {
+            set type [libread::attribute $group timing_type]
+        }
+        if {$type ni {combinational preset clear}} {
+            error "$title of Y has timing_type $type, and the model takes combinational, preset and clear arcs only"
+        }
+        set sense ""
+        if {[libread::has $group timing_sense]} {
+            set sense [libread::attribute $group timing_sense]
+        }
+        if {$type ne "combinational"} {
+            if {$sense eq ""} {
+                error "the $type arc from $related to Y has no timing_sense"
+            }
+            if {$sense ni {positive_unate negative_unate}} {
+                error "the $type arc from $related to Y is $sense, and it must be positive_unate or negative_unate"
+            }
         }
 
         set condition ""
@@ -165,12 +184,22 @@ proc verilog::arcs {library cell inputs slew load} {
         if {![dict size $delays]} {
             error "the arc from $related to Y has neither cell_rise nor cell_fall"
         }
+        set made ""
+        set level ""
+        if {$type ne "combinational"} {
+            set level [expr {$type eq "preset"}]
+        } elseif {[dict size $delays] == 1 && $sense in {positive_unate negative_unate}} {
+            set level [expr {[dict exists $delays rise]}]
+        }
+        if {$level ne ""} {
+            set made [expr {($sense eq "positive_unate") == $level ? "posedge" : "negedge"}]
+        }
         foreach {edge other} {rise fall fall rise} {
             if {![dict exists $delays $edge]} {
                 dict set delays $edge [dict get $delays $other]
             }
         }
-        lappend found [list $related $condition [dict get $delays rise] [dict get $delays fall]]
+        lappend found [list $related $condition [dict get $delays rise] [dict get $delays fall] $made $level $type]
     }
     return $found
 }
@@ -187,13 +216,20 @@ proc verilog::arcs {library cell inputs slew load} {
 # conditional path of its pins. vvp takes the typical value of each triple, so
 # the (min::max) values that OpenSTA writes change nothing unless iverilog is
 # given -Tmin or -Tmax. The verilog_gen-4 tests run these cases.
+#
+# A preset or clear arc becomes a path from the edge that asserts it to the
+# level it forces, as in the kit's models of its flip-flops with reset. The
+# other arcs of such an input become paths from their own edge too: vvp takes
+# the shortest of the paths whose conditions hold, so a plain path whose
+# condition holds at the asserting edge would stand for the preset's delay.
 proc verilog::paths {arcs inputs} {
     set text ""
     foreach input $inputs {
         set mine [lsearch -all -inline -index 0 -exact $arcs $input]
         set conditional [llength [lsearch -all -inline -index 1 -not -exact $mine ""]]
+        set edged [llength [lsearch -all -inline -index 6 -regexp $mine {^(preset|clear)$}]]
         foreach arc $mine {
-            lassign $arc related condition rise fall
+            lassign $arc related condition rise fall made level
             if {$condition ne ""} {
                 set head "if ($condition) "
             } elseif {$conditional} {
@@ -201,7 +237,11 @@ proc verilog::paths {arcs inputs} {
             } else {
                 set head ""
             }
-            append text "        ${head}($related => Y) = ($rise, $fall);\n"
+            if {$edged && $made ne ""} {
+                append text "        ${head}($made $related => (Y : 1'b$level)) = ($rise, $fall);\n"
+            } else {
+                append text "        ${head}($related => Y) = ($rise, $fall);\n"
+            }
         }
     }
     return $text
@@ -220,12 +260,12 @@ proc verilog::stage {library cell pins source} {
             default {error "pin $name of $cell has direction $direction"}
         }
     }
-    if {[lsort $inputs] ne {F R} || $outputs ne {Y}} {
+    if {"F" ni $inputs || "R" ni $inputs || $outputs ne {Y}} {
         error "$cell is no ring stage: it has inputs [join $inputs {, }] and outputs [join $outputs {, }]"
     }
     lassign [statetable $library $cell] order internal rows
-    if {[lsort $order] ne {F R}} {
-        error "the statetable of $cell is over [join $order {, }], not F and R"
+    if {[lsort $order] ne [lsort $inputs]} {
+        error "the statetable of $cell is over [join $order {, }], not its inputs [join $inputs {, }]"
     }
     set function [libread::attribute [libread::pin $library $cell Y] state_function]
     if {$function ne $internal} {

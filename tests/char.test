@@ -21,18 +21,25 @@ proc char_test::kit_header {} {
     return [liberty::kit_header [liberty::kit_file [ngspice::kit] 1.2 25]]
 }
 
+# plans of the ring stage and of the reset-loadable stage, by their ports
+proc char_test::plan {{kind ring}} {
+    deck::plan [dict get {ring {F R Y KS KZ VDD VSS} reset {F R Y KS KZ RST LD VDD VSS}} $kind]
+}
+
 # A 1 x 1 grid with figures chosen by hand: every event draws 20 fC from the
-# supply with no standing current, but event 2 draws 25 fC with 0.2 nA
-# standing, and the input moves 4.8 fC on event 2 and 5.04 fC on event 5.
-proc char_test::values {args} {
+# supply with no standing current and takes k x 10 ps with a slew of k x 2 ps
+# for event k, but event 2 draws 25 fC with 0.2 nA standing, and the input
+# moves 4.8 fC on event 2 and 5.04 fC on event 5.
+proc char_test::plan_values {plan args} {
     set values [dict create]
-    foreach event $deck::events k {1 2 3 4 5 6 7 8} {
+    set k 0
+    foreach event [dict get $plan events] levels [dict get $plan levels] {
+        incr k
         set name 0_0_$k
-        set state [lindex $deck::states $k-1]
         dict set values supply_$name -20e-15
         dict set values standing_$name 0.0
         dict set values input_$name -1e-15
-        dict set values held_$name [expr {[string match *!Y $state] ? 0.0 : 1.2}]
+        dict set values held_$name [expr {[dict get $levels Y] ? 1.2 : 0.0}]
         if {[llength [lindex $event 2]]} {
             dict set values delay_$name [expr {$k * 1e-11}]
             dict set values transition_$name [expr {$k * 2e-12}]
@@ -45,8 +52,28 @@ proc char_test::values {args} {
     return [dict merge $values $args]
 }
 
+proc char_test::values {args} {
+    plan_values [plan] {*}$args
+}
+
 proc char_test::tables {args} {
-    return [char::tables [values {*}$args] {1e-11} {1e-15} 1.2]
+    return [char::tables [plan] [values {*}$args] {1e-11} {1e-15} 1.2]
+}
+
+proc char_test::reset_tables {args} {
+    set plan [plan reset]
+    return [char::tables $plan [plan_values $plan {*}$args] {1e-11} {1e-15} 1.2]
+}
+
+# the energy table of one Y edge from an input, under a when or none
+proc char_test::energy {tables related edge {when ""}} {
+    foreach group [dict get $tables power] {
+        lassign $group from under energies
+        if {$from eq $related && $under eq $when && [dict exists $energies $edge]} {
+            return [dict get $energies $edge]
+        }
+    }
+    error "no $edge energy from $related when '$when'"
 }
 
 # reading ngspice output
@@ -79,13 +106,13 @@ test char-1.6 {a failed measure fails} -body {
 test char-2.1 {energy of a Y fall beyond the standing current, by hand} -body {
     # span 5.0567 ns (ramp 16.67 ps, wait 5.04 ns); (25 fC - 0.2 nA x 5.0567 ns) x 1.2 V
     set tables [char_test::tables]
-    format %.5e [lindex [dict get $tables power F fall] 0 0]
+    format %.5e [lindex [char_test::energy $tables F fall] 0 0]
 } -result 2.99988e-14
 
 test char-2.2 {energy of a Y rise less the load's CV2, by hand} -body {
     # 20 fC x 1.2 V less 1 fF x 1.44 V2
     set tables [char_test::tables]
-    format %.4e [lindex [dict get $tables power F rise] 0 0]
+    format %.4e [lindex [char_test::energy $tables F rise] 0 0]
 } -result 2.2560e-14
 
 test char-2.3 {input capacitance is charge over swing, by edge} -body {
@@ -134,28 +161,25 @@ test char-3.5 {an unknown edge fails} -body {
     char::sense 1 up
 } -returnCodes error -result {no sense for input level '1' and Y edge 'up'}
 
-test char-3.6 {arcs of one pin that disagree fail, either first} -body {
-    set saved $deck::events
+test char-3.6 {an arc whose edge disagrees with the statetable fails, either edge} -body {
+    set plan [deck::ring_stage]
     set results {}
     foreach swapped [list {{F 1 {F rise !R}} 1} {{F 0 {F fall R}} 7}] {
         lassign $swapped event at
-        set deck::events [lreplace $saved $at $at $event]
-        lappend results [catch {char_test::tables} message] $message
+        dict set plan events [lreplace [dict get [deck::ring_stage] events] $at $at $event]
+        lappend results [catch {deck::levels $plan} message] $message
     }
-    set deck::events $saved
     set results
-} -cleanup {
-    set deck::events $saved
-} -result {1 {F moves Y both ways: positive_unate and negative_unate} 1 {F moves Y both ways: negative_unate and positive_unate}}
+} -result {1 {event 2, F to 1, makes Y fall, and its arc says rise} 1 {event 8, F to 0, makes Y rise, and its arc says fall}}
 
 # hold states
 test char-4.1 {a hold state that the operating point lost fails} -body {
-    set starts [dict create F&!R&!Y {} !F&R&Y {}]
+    set starts [dict create F&!R&!Y {levels {F 1 R 0 Y 0}} !F&R&Y {levels {F 0 R 1 Y 1}}]
     char::leakage "v(y_0) = 0.61\ni(vdd_0) = -2e-10\nv(y_1) = 1.2\ni(vdd_1) = -3e-10\n" $starts 1.2
 } -returnCodes error -result {the operating point of F&!R&!Y has Y at 0.61 V}
 
 test char-4.2 {leakage is supply current times VDD} -body {
-    set starts [dict create F&!R&!Y {} !F&R&Y {}]
+    set starts [dict create F&!R&!Y {levels {F 1 R 0 Y 0}} !F&R&Y {levels {F 0 R 1 Y 1}}]
     char::leakage "v(y_0) = 0.01\ni(vdd_0) = -2e-10\nv(y_1) = 1.19\ni(vdd_1) = -3e-10\n" $starts 1.2
 } -result {F&!R&!Y 2.4e-10 !F&R&Y 3.6e-10}
 
@@ -255,12 +279,25 @@ test char-6.4 {a kit Liberty without a template fails} -setup {
 
 # decks
 test char-7.1 {events keep the settling time after each edge} -body {
-    lmap time [deck::times 0.6e-9 0.1e-12] {format %.3f [expr {$time * 1e9}]}
+    lmap time [deck::times [char_test::plan] 0.6e-9 0.1e-12] {format %.3f [expr {$time * 1e9}]}
 } -result {9.000 19.000 29.000 39.000 49.000 59.000 69.000 79.000 89.000}
 
 test char-7.2 {each input moves on its own events} -body {
-    list [deck::source F 0 0.6e-9 0.1e-12 1.2] [deck::source R 1 0.6e-9 0.1e-12 1.2]
+    set plan [char_test::plan]
+    list [deck::source $plan F 0.6e-9 0.1e-12 1.2] [deck::source $plan R 0.6e-9 0.1e-12 1.2]
 } -result {{pwl(0 0.0 1.9e-08 0.0 2e-08 1.2 2.9e-08 1.2 3e-08 0.0 4.9e-08 0.0 5e-08 1.2 7.9e-08 1.2 8e-08 0.0)} {pwl(0 1.2 9e-09 1.2 1e-08 0.0 3.9e-08 0.0 4e-08 1.2 5.9e-08 1.2 6e-08 0.0 6.9e-08 0.0 7e-08 1.2)}}
+
+test char-7.4 {an event with a scaled wait waits longer for each pF of load, and only it} -body {
+    # ramp 1 ns; wait 5 ns and 40 ns a pF, at 0.1 pF 4 ns, or 12 ns scaled by 3
+    set times [deck::times [char_test::plan reset] 0.6e-9 0.1e-12]
+    lmap k {27 28 29} {format %.3f [expr {([lindex $times $k] - [lindex $times $k-1]) * 1e9}]}
+} -result {10.000 18.000 10.000}
+
+test char-7.5 {a wait scaled below 1 fails} -body {
+    set plan [deck::reset_stage]
+    dict set plan events [lreplace [dict get $plan events] 27 27 {RST 1 {RST rise LD preset} 0.5}]
+    deck::levels $plan
+} -returnCodes error -result {event 28, RST to 1, scales its wait by '0.5', which is no number of 1 or more}
 
 test char-7.3 {a netlist without the cell fails} -setup {
     file mkdir $char_test::folder
@@ -271,6 +308,171 @@ test char-7.3 {a netlist without the cell fails} -setup {
 } -body {
     deck::subckt $path sw_cstage
 } -returnCodes error -match glob -result {*other.spice has no .subckt sw_cstage}
+
+# the reset-loadable stage
+
+test char-9.1 {the reset stage's statetable: RST high loads LD, RST low is the ring stage} -body {
+    set plan [char_test::plan reset]
+    set found {}
+    foreach vector {0000 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111} {
+        set levels [dict create]
+        foreach pin {F R RST LD} level [split $vector ""] {
+            dict set levels $pin $level
+        }
+        lappend found $vector:[deck::next $plan $levels 0][deck::next $plan $levels 1]
+    }
+    set found
+} -result {0000:01 0001:01 0010:00 0011:11 0100:11 0101:11 0110:00 0111:11 1000:00 1001:00 1010:00 1011:11 1100:01 1101:01 1110:00 1111:11}
+
+test char-9.2 {the arcs of RST and LD, each with its when, sense and timing type} -body {
+    lmap arc [dict get [char_test::reset_tables] arcs] {
+        if {[lindex $arc 0] ni {RST LD}} continue
+        list {*}[lrange $arc 0 3] [lindex $arc 6]
+    }
+} -result {{RST fall !LD negative_unate clear} {LD rise RST positive_unate combinational} {LD fall RST positive_unate combinational} {RST rise !F&R negative_unate combinational} {RST rise LD positive_unate preset} {RST fall F&!R positive_unate combinational}}
+
+test char-9.3 {the F and R arcs of the reset stage hold under RST low, whatever LD} -body {
+    lmap arc [dict get [char_test::reset_tables] arcs] {
+        if {[lindex $arc 0] ni {F R}} continue
+        lrange $arc 0 3
+    }
+} -result {{F fall !R&!RST negative_unate} {R rise !F&!RST positive_unate} {R fall F&!RST positive_unate} {F rise R&!RST negative_unate}}
+
+test char-9.4 {each side state of each arc is made: the preset from three F and R, LD at all four} -body {
+    set plan [char_test::plan reset]
+    set found [dict create]
+    set before [dict merge [dict get $plan start] {Y 1}]
+    foreach event [dict get $plan events] levels [dict get $plan levels] {
+        lassign $event pin new arc
+        if {[lindex $arc 0] in {RST LD}} {
+            dict lappend found [join [lrange $arc 0 2]] [dict get $before F][dict get $before R]
+        }
+        set before $levels
+    }
+    dict map {arc sides} $found {lsort $sides}
+} -result {{RST fall !LD} {00 01 11} {LD rise RST} {00 01 10 11} {LD fall RST} {00 01 10 11} {RST rise !F&R} 01 {RST rise LD} {00 10 11} {RST fall F&!R} 10}
+
+test char-9.5 {a plan that leaves out a change of Y fails} -body {
+    set plan [dict create inputs {F R} start {F 0 R 1} table [dict get [deck::ring_stage] table] \
+        events {{R 0 {}} {F 1 {F fall !R}} {F 0 {}} {R 1 {R rise !F}}} leakage {}]
+    dict set plan levels [deck::levels $plan]
+    deck::covers $plan
+} -returnCodes error -result {no event moves F from F&R&!Y, where it makes Y rise}
+
+test char-9.6 {an arc takes the slowest of its side states, in either order} -body {
+    # events 8 and 27 both make F fall when !R&!RST, at LD low and high
+    lmap order {{3e-10 2e-10 5e-11 4e-11 -3e-14 -2e-14} {2e-10 3e-10 4e-11 5e-11 -2e-14 -3e-14}} {
+        lassign $order first second slow fast more less
+        set tables [char_test::reset_tables delay_0_0_8 $first delay_0_0_27 $second \
+            transition_0_0_8 $slow transition_0_0_27 $fast supply_0_0_8 $more supply_0_0_27 $less]
+        set arc [lsearch -inline -index 2 -exact [dict get $tables arcs] !R&!RST]
+        list [lindex $arc 4 0 0] [lindex $arc 5 0 0] [format %.3e [lindex [char_test::energy $tables F fall] 0 0]]
+    }
+} -result {{3e-10 5e-11 3.600e-14} {3e-10 5e-11 3.600e-14}}
+
+test char-9.7 {one arc made by both edges of its input fails} -body {
+    # event 2 raises RST and event 29 lowers it, and both now claim one arc
+    set plan [char_test::plan reset]
+    dict set plan events [lreplace [dict get $plan events] 1 1 {RST 1 {RST fall F&!R}}]
+    char::tables $plan [char_test::plan_values $plan] {1e-11} {1e-15} 1.2
+} -returnCodes error -result {RST to Y fall when F&!R is made both combinational negative_unate and combinational positive_unate}
+
+test char-9.8 {a preset arc that makes Y fall fails} -body {
+    set plan [deck::reset_stage]
+    dict set plan events [lreplace [dict get $plan events] 1 1 {RST 1 {RST fall !LD preset}}]
+    deck::levels $plan
+} -returnCodes error -result {event 2, RST to 1, has a preset arc, which makes Y rise only}
+
+test char-9.9 {an input whose every rise moves Y has no input energy, and fails} -body {
+    set plan [dict create inputs {F R} start {F 0 R 1} table [dict get [deck::ring_stage] table] \
+        events {{R 0 {}} {F 1 {F fall !R}} {F 0 {}} {R 1 {R rise !F}}} leakage {}]
+    dict set plan levels [deck::levels $plan]
+    char::tables $plan [char_test::plan_values $plan] {1e-11} {1e-15} 1.2
+} -returnCodes error -result {no rise of F in the deck leaves Y alone, so F has no input energy}
+
+test char-9.10 {Y of a preset that has not settled fails} -body {
+    char_test::reset_tables held_0_0_28 1.15
+} -returnCodes error -match glob -result {Y is at 1.15 V at the end of event 28 *: it had not settled}
+
+# leakage of the reset stage: the states with RST low are named without LD,
+# so each is the mean of its two LD levels
+proc char_test::reset_leakage {} {
+    set plan [char_test::plan reset]
+    set starts [char::hold_starts $plan [char_test::plan_values $plan] {}]
+    set text ""
+    set point 0
+    dict for {state start} $starts {
+        append text "v(y_$point) = [expr {[dict get $start levels Y] ? 1.19 : 0.01}]\n"
+        append text "i(vdd_$point) = -[expr {($point + 1) * 1e-10}]\n"
+        incr point
+    }
+    list $plan $starts [char::leakage $text $starts 1.2]
+}
+
+test char-9.11 {the hold states of the reset stage: twelve with RST low, eight with RST high} -body {
+    lassign [char_test::reset_leakage] plan starts
+    set keys [dict keys $starts]
+    list [llength [lsearch -all $keys *&!RST&*]] [llength [lsearch -all $keys *&RST&*]]
+} -result {12 8}
+
+test char-9.12 {leakage under a when with RST low is the mean over LD} -body {
+    lassign [char_test::reset_leakage] plan starts leakage
+    set states [char::leakage_states $plan $starts $leakage]
+    set low [dict get $leakage !F&!R&!RST&!LD&Y]
+    set high [dict get $leakage !F&!R&!RST&LD&Y]
+    list [dict size $states] [expr {[dict get $states !F&!R&!RST&Y] == ($low + $high) / 2}] \
+        [expr {[dict get $states F&!R&RST&LD] == [dict get $leakage F&!R&RST&LD&Y]}]
+} -result {14 1 1}
+
+test char-9.13 {a leakage when that no hold state meets fails} -body {
+    lassign [char_test::reset_leakage] plan starts leakage
+    dict lappend plan leakage F&R&RST&!LD&Y
+    char::leakage_states $plan $starts $leakage
+} -returnCodes error -result {the deck leaves the stage in no state that meets the leakage when F&R&RST&!LD&Y}
+
+test char-9.14 {a missing line of the reset stage's hold run fails} -body {
+    lassign [char_test::reset_leakage] plan starts
+    set text ""
+    set point 0
+    dict for {state start} $starts {
+        if {$point != 7} {
+            append text "v(y_$point) = [expr {[dict get $start levels Y] ? 1.19 : 0.01}]\n"
+        }
+        append text "i(vdd_$point) = -1e-10\n"
+        incr point
+    }
+    char::leakage $text $starts 1.2
+} -returnCodes error -result {ngspice printed no v(y_7)}
+
+test char-9.15 {a garbled current of the reset stage's hold run fails} -body {
+    lassign [char_test::reset_leakage] plan starts
+    set text ""
+    set point 0
+    dict for {state start} $starts {
+        append text "v(y_$point) = [expr {[dict get $start levels Y] ? 1.19 : 0.01}]\n"
+        append text "i(vdd_$point) = [expr {$point == 3 ? "-1.2e-1o" : "-1e-10"}]\n"
+        incr point
+    }
+    char::leakage $text $starts 1.2
+} -returnCodes error -result {ngspice printed i(vdd_3) as '-1.2e-1o', which is no number}
+
+test char-9.16 {input energy is the mean over the edges that leave Y alone: LD rises at events 23, 36 and 44} -body {
+    set tables [char_test::reset_tables supply_0_0_23 -30e-15 supply_0_0_44 -10e-15]
+    format %.3e [lindex [dict get $tables pins LD energy rise] 0]
+} -result 2.400e-14
+
+# area
+
+test char-10.1 {area comes from lef/ before a folder of -lef} -body {
+    set folder [file join $char_test::folder lef]
+    file mkdir $folder
+    char::write [file join $folder sw_norl.lef] "MACRO sw_norl\n  SIZE 1 BY 1 ;\nEND sw_norl\n"
+    format %.4f [char::area [list [file join $char_test::root lef] $folder] sw_norl]
+} -result 48.9888
+
+test char-10.2 {a cell with a LEF in neither folder fails} -body {
+    char::area [list [file join $char_test::root lef] [file join $char_test::folder lef]] sw_nokit
+} -returnCodes error -match glob -result {no LEF of sw_nokit to give its area: none of */lef/sw_nokit.lef, */build/char_test/lef/sw_nokit.lef}
 
 # The datasheet's delays at the ring-neighbour point come from the Liberty
 # tables by interpolation, which signoff does not simulate. A plain deck of

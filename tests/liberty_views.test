@@ -9,6 +9,7 @@ namespace eval liberty_views_test {
 }
 source [file join $liberty_views_test::root char liberty.tcl]
 source [file join $liberty_views_test::root bench ngspice.tcl]
+source [file join $liberty_views_test::root char deck.tcl]
 
 proc liberty_views_test::write {path text} {
     file mkdir [file dirname $path]
@@ -296,13 +297,13 @@ proc liberty_views_test::check {liberty} {
 
 # the committed views
 
-test liberty_views-1.1 {the committed typical Liberty: three ring stages, and nothing a flow could not trust} -body {
+test liberty_views-1.1 {the committed typical Liberty: four ring stages, and nothing a flow could not trust} -body {
     liberty_views_test::check [file join $liberty_views_test::root lib tt swdraft_tt.lib]
-} -result {{sw_cstage sw_norl sw_norr} {}}
+} -result {{sw_cstage sw_norl sw_norr sw_rstage} {}}
 
-test liberty_views-1.2 {the committed slow Liberty: three ring stages, and nothing a flow could not trust} -body {
+test liberty_views-1.2 {the committed slow Liberty: four ring stages, and nothing a flow could not trust} -body {
     liberty_views_test::check [file join $liberty_views_test::root lib ss swdraft_ss.lib]
-} -result {{sw_cstage sw_norl sw_norr} {}}
+} -result {{sw_cstage sw_norl sw_norr sw_rstage} {}}
 
 # short cases
 
@@ -437,5 +438,113 @@ test liberty_views-4.4 {a cell with no logic gets its footprint, dont_touch and 
 test liberty_views-4.5 {the reader leaves a statetable node out of the ports} -body {
     libread::pins [libread::load [liberty_views_test::case good]] sw_norl
 } -result {{Y output} {F input} {R input} {KS inout} {KZ inout}}
+
+# the writer on a reset-loadable stage: tables of one value, on the kit's grid
+
+proc liberty_views_test::filled {value} {
+    lrepeat 7 [lrepeat 7 $value]
+}
+
+proc liberty_views_test::reset_entry {} {
+    set delay [filled 2e-10]
+    set slew [filled 5e-11]
+    set arcs [list \
+        [list F fall !R&!RST negative_unate $delay $slew] \
+        [list F rise R&!RST negative_unate $delay $slew] \
+        [list R fall F&!RST positive_unate $delay $slew] \
+        [list R rise !F&!RST positive_unate $delay $slew] \
+        [list RST rise LD positive_unate $delay $slew preset] \
+        [list RST fall !LD negative_unate $delay $slew clear] \
+        [list RST rise !F&R negative_unate $delay $slew combinational] \
+        [list RST fall F&!R positive_unate $delay $slew] \
+        [list LD rise RST positive_unate $delay $slew] \
+        [list LD fall RST positive_unate $delay $slew]]
+    set energy [filled 1e-15]
+    set power [list [list F "" [dict create rise $energy fall $energy]] [list R "" [dict create rise $energy fall $energy]] \
+        [list RST LD [dict create rise $energy]] [list RST !LD [dict create fall $energy]] \
+        [list RST !F&R [dict create rise $energy]] [list RST F&!R [dict create fall $energy]] \
+        [list LD "" [dict create rise $energy fall $energy]]]
+    set pins [dict create]
+    foreach pin {F R RST LD} {
+        dict set pins $pin [dict create rise 2e-15 fall 2e-15 energy [dict create rise [lrepeat 7 1e-16] fall [lrepeat 7 1e-16]]]
+    }
+    dict create area 50.8032 leakage {!F&!R&!RST&Y 3e-10 F&!R&RST&LD 2e-10} pins $pins arcs $arcs power $power \
+        statetable [dict filter [deck::reset_stage] key inputs table] analog {KS KZ}
+}
+
+# the entry written into a library under build/, and read back
+proc liberty_views_test::reset_library {{entry ""}} {
+    variable folder
+    if {$entry eq ""} {
+        set entry [reset_entry]
+    }
+    set header [liberty::kit_header [liberty::kit_file [ngspice::kit] 1.2 25]]
+    set path [file join $folder reset.lib]
+    write $path [liberty::library swreset_tt [dict create sw_rstage $entry] $header {temperature 25 supply 1.2} case]
+    return $path
+}
+
+test liberty_views-5.1 {the reset stage's statetable is over F, R, RST and LD, its node an internal pin} -body {
+    set library [libread::load [liberty_views_test::reset_library]]
+    set cell [libread::cell $library sw_rstage]
+    set table [libread::only [libread::groups $cell statetable] statetables]
+    list [lindex $table 2] [lmap row [split [libread::attribute $table table] ,] {string trim $row}] \
+        [libread::attribute [libread::pin $library sw_rstage IQ] direction]
+} -result {{{F R RST LD} IQ} {{H L L - : - : L} {L H L - : - : H} {H H L - : - : N} {L L L - : - : N} {- - H L : - : L} {- - H H : - : H}} internal}
+
+test liberty_views-5.2 {each arc has its when, sdf_cond, sense and timing type, and LD's two edges share a group} -body {
+    set library [libread::load [liberty_views_test::reset_library]]
+    lmap group [libread::groups [libread::pin $library sw_rstage Y] timing] {
+        set tables [lmap table [lindex $group 3] {
+            if {[lindex $table 0] ne "group"} continue
+            lindex $table 1
+        }]
+        list [libread::attribute $group related_pin] [libread::attribute $group when] [libread::attribute $group sdf_cond] \
+            [libread::attribute $group timing_sense] [libread::attribute $group timing_type] $tables
+    }
+} -result {{F !R&!RST {R == 1'b0 && RST == 1'b0} negative_unate combinational {cell_fall fall_transition}} {F R&!RST {R == 1'b1 && RST == 1'b0} negative_unate combinational {cell_rise rise_transition}} {R F&!RST {F == 1'b1 && RST == 1'b0} positive_unate combinational {cell_fall fall_transition}} {R !F&!RST {F == 1'b0 && RST == 1'b0} positive_unate combinational {cell_rise rise_transition}} {RST LD {LD == 1'b1} positive_unate preset {cell_rise rise_transition}} {RST !LD {LD == 1'b0} negative_unate clear {cell_fall fall_transition}} {RST !F&R {F == 1'b0 && R == 1'b1} negative_unate combinational {cell_rise rise_transition}} {RST F&!R {F == 1'b1 && R == 1'b0} positive_unate combinational {cell_fall fall_transition}} {LD RST {RST == 1'b1} positive_unate combinational {cell_rise rise_transition cell_fall fall_transition}}}
+
+test liberty_views-5.3 {internal power of RST under each arc's when, of F and LD with none} -body {
+    set library [libread::load [liberty_views_test::reset_library]]
+    lmap group [libread::groups [libread::pin $library sw_rstage Y] internal_power] {
+        set when ""
+        if {[libread::has $group when]} {
+            set when [libread::attribute $group when]
+        }
+        list [libread::attribute $group related_pin] $when [lmap table [lindex $group 3] {
+            if {[lindex $table 0] ne "group"} continue
+            lindex $table 1
+        }]
+    }
+} -result {{F {} {rise_power fall_power}} {R {} {rise_power fall_power}} {RST LD rise_power} {RST !LD fall_power} {RST !F&R rise_power} {RST F&!R fall_power} {LD {} {rise_power fall_power}}}
+
+test liberty_views-5.4 {two arcs of one edge from one input under one when fail} -body {
+    set entry [liberty_views_test::reset_entry]
+    dict lappend entry arcs [lindex [dict get $entry arcs] end]
+    liberty::cell sw_rstage $entry [liberty::kit_header [liberty::kit_file [ngspice::kit] 1.2 25]]
+} -returnCodes error -result {two fall arcs from LD when RST}
+
+test liberty_views-5.5 {the reset stage's inputs and analog pins, in the plan's order} -body {
+    libread::pins [libread::load [liberty_views_test::reset_library]] sw_rstage
+} -result {{Y output} {F input} {R input} {RST input} {LD input} {KS inout} {KZ inout}}
+
+# OpenSTA alone, as signoff's liberty check reads a library
+proc liberty_views_test::read_alone {liberty} {
+    variable folder
+    variable program
+    set script [file join $folder read_alone.tcl]
+    write $script "[list read_liberty $liberty]\nputs \"views cells \[llength \[get_lib_cells */*\]\]\"\n"
+    if {[catch {exec {*}$program -no_init -no_splash -exit $script 2>@1} output]} {
+        error "OpenROAD failed on [file tail $liberty]: [join [lrange [split $output \n] end-5 end] \n]"
+    }
+    if {![regexp -line {^views cells (\d+)$} $output -> count]} {
+        error "OpenROAD gave no count of cells for [file tail $liberty]"
+    }
+    list $count [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}]
+}
+
+test liberty_views-5.6 {OpenSTA reads the reset stage, preset and clear arcs under when, with no warning} -body {
+    liberty_views_test::read_alone [liberty_views_test::reset_library]
+} -result {1 {}}
 
 cleanupTests

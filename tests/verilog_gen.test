@@ -300,7 +300,7 @@ test verilog_gen-2.12 {two arcs of an input under one condition fail} -body {
 test verilog_gen-2.13 {an arc that is not combinational fails} -body {
     set path [verilog_gen_test::conditional rising "timing_type : combinational;\n        when : \"!R\";" "timing_type : rising_edge;\n        when : \"!R\";"]
     verilog_gen_test::generate [file join $verilog_gen_test::folder rising] $path sw_norl
-} -returnCodes error -result {verilog: sw_norl: timing () at line 52 of Y has timing_type rising_edge, and the model takes combinational arcs only}
+} -returnCodes error -result {verilog: sw_norl: timing () at line 52 of Y has timing_type rising_edge, and the model takes combinational, preset and clear arcs only}
 
 test verilog_gen-2.14 {an arc with no delay table fails} -body {
     set path [verilog_gen_test::conditional nodelay "        cell_fall (TIMING_3x3) \{\n          values ( \\\n            \"0.070, 0.080, 0.120\", \\\n            \"0.078, 0.090, 0.140\", \\\n            \"0.110, 0.130, 0.200\" \\\n          );\n        \}\n" ""]
@@ -365,5 +365,106 @@ test verilog_gen-4.4 {values with no typical are skipped silently unless iverilo
     list [lsearch -all -inline $typical "SDF WARNING*"] [lsearch -all -inline -regexp $typical {^[0-9.]+ [01x]$}] \
         [lsearch -all -inline -regexp $maximum {^[0-9.]+ [01x]$}]
 } -result {{} {{2.074 0} {4.077 1} {6.095 0} {8.101 1}} {{2.800 0} {4.700 1} {6.500 0} {8.600 1}}}
+
+# the reset-loadable stage
+
+proc verilog_gen_test::reset {} {
+    variable folder
+    set output [file join $folder reset]
+    file delete -force $output
+    generate $output tests/cases/verilog_rstage.lib sw_rstage
+    return $output
+}
+
+proc verilog_gen_test::reset_edited {name args} {
+    edited verilog_rstage.lib $name $args
+}
+
+# At the ring-neighbour point the F and R paths have the delays of
+# verilog_cond.lib, now under RST low. Each RST and LD table holds one value:
+# the clear 0.350 ns, the preset 0.400 ns, the release that makes Y rise 0.250
+# ns and fall 0.220 ns, and LD 0.450 ns rising and 0.380 ns falling.
+test verilog_gen-5.1 {the reset stage's model: preset and clear from RST's rising edge, and the statetable over four inputs} -body {
+    set output [verilog_gen_test::reset]
+    expr {[verilog_gen_test::text [file join $output sw_rstage.v]] eq
+        [verilog_gen_test::text [file join $verilog_gen_test::cases verilog_rstage_sw_rstage.v]]}
+} -result 1
+
+test verilog_gen-5.2 {each path's condition is the sdf_cond of its arc} -body {
+    set library [libread::load [file join $verilog_gen_test::cases verilog_rstage.lib]]
+    set stated {}
+    foreach group [libread::groups [libread::pin $library sw_rstage Y] timing] {
+        lappend stated [list [libread::attribute $group related_pin] [libread::attribute $group sdf_cond]]
+    }
+    set written {}
+    foreach line [verilog_gen_test::specify [file join $verilog_gen_test::cases verilog_rstage.lib] sw_rstage] {
+        if {![regexp {^\s*if \((.*)\) \((?:posedge |negedge )?(\w+) =>} $line -> condition related]} {
+            error "unparsed path: '$line'"
+        }
+        lappend written [list $related $condition]
+    }
+    list [llength $written] [expr {[lsort $stated] eq [lsort $written]}]
+} -result {9 1}
+
+namespace eval verilog_gen_test {
+    variable reset_bench {`timescale 1ns/1ps
+module bench;
+    reg f, r, rst, ld;
+    wire y, ks, kz;
+    sw_rstage stage (.F(f), .R(r), .RST(rst), .LD(ld), .Y(y), .KS(ks), .KZ(kz));
+    always @(y) if ($realtime > 0.5) $display("%.3f %b", $realtime, y);
+    initial begin
+        f = 0; r = 1; rst = 1; ld = 0;
+        #1 ld = 1;
+        #1 ld = 0;
+        #1 rst = 0;
+        #1 f = 1;
+        #1 r = 0;
+        #1 ld = 1;
+        #1 rst = 1;
+        #1 rst = 0;
+        #1 ld = 0;
+        #1 f = 0;
+        #1 r = 1;
+        #1 rst = 1;
+        #1 $finish;
+    end
+endmodule
+}
+}
+
+test verilog_gen-5.3 {a simulation delays each edge by its arc: load, release, preset, firing and clear} -body {
+    set output [verilog_gen_test::reset]
+    set bench [file join $output bench.v]
+    set channel [open $bench w]
+    puts -nonewline $channel $verilog_gen_test::reset_bench
+    close $channel
+    set compiled [file join $output bench.vvp]
+    verilog_gen_test::iverilog -g2012 -gspecify -o $compiled $bench [file join $output sw_rstage.v]
+    lsearch -all -inline -regexp [split [exec vvp -n $compiled] \n] {^[0-9.]+ [01x]$}
+} -result {{1.450 1} {2.380 0} {3.250 1} {5.074 0} {7.400 1} {8.220 0} {11.077 1} {12.350 0}}
+
+test verilog_gen-5.4 {an active-low clear asserts on the falling edge of its pin} -body {
+    set path [verilog_gen_test::reset_edited active_low "timing_sense : negative_unate;\n        timing_type : clear;" \
+        "timing_sense : positive_unate;\n        timing_type : clear;"]
+    lsearch -inline [verilog_gen_test::specify $path sw_rstage] *1'b0))*
+} -result {        if (LD == 1'b0) (negedge RST => (Y : 1'b0)) = (0.350, 0.350);}
+
+test verilog_gen-5.5 {a preset arc that is neither positive nor negative unate fails} -body {
+    set path [verilog_gen_test::reset_edited non_unate "timing_sense : positive_unate;\n        timing_type : preset;" \
+        "timing_sense : non_unate;\n        timing_type : preset;"]
+    verilog_gen_test::generate [file join $verilog_gen_test::folder non_unate] $path sw_rstage
+} -returnCodes error -result {verilog: sw_rstage: the preset arc from RST to Y is non_unate, and it must be positive_unate or negative_unate}
+
+test verilog_gen-5.6 {a clear arc with no timing_sense fails} -body {
+    set path [verilog_gen_test::reset_edited no_sense "timing_sense : negative_unate;\n        timing_type : clear;" \
+        "timing_type : clear;"]
+    verilog_gen_test::generate [file join $verilog_gen_test::folder no_sense] $path sw_rstage
+} -returnCodes error -result {verilog: sw_rstage: the clear arc from RST to Y has no timing_sense}
+
+test verilog_gen-5.7 {a statetable over other inputs than the cell's fails} -body {
+    set path [verilog_gen_test::reset_edited other "statetable (\"F R RST LD\", \"IQ\")" "statetable (\"F R RST KS\", \"IQ\")"]
+    verilog::model [libread::load $path] sw_rstage other.lib
+} -returnCodes error -result {the statetable of sw_rstage is over F, R, RST, KS, not its inputs F, R, RST, LD}
 
 cleanupTests
