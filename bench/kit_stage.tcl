@@ -52,6 +52,10 @@ namespace eval kit_stage {
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable page [file join doc reports kit_stage.rst]
+
+    # sw_rstage runs beside the kit stage in decks of its own, so that the kit
+    # stage's figures do not depend on it.
+    variable stages {kit kit_stage rstage sw_rstage}
 }
 
 # netlist reading
@@ -123,6 +127,19 @@ proc kit_stage::ports {cells} {
 
 # area
 
+# {width height} in um of a MACRO in a LEF's text; name is the LEF's in
+# messages
+proc kit_stage::size {text name cell} {
+    if {![regexp "(?:^|\\n)MACRO $cell\\s*\\n(.*?)\\nEND $cell\\M" $text -> body]} {
+        error "$name has no MACRO $cell"
+    }
+    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> x y]
+            || ![string is double -strict $x] || ![string is double -strict $y]} {
+        error "$name gives $cell no readable SIZE"
+    }
+    list $x $y
+}
+
 # {width height area} in um and um2, from the SIZE of each instance's cell in
 # the kit's LEF
 proc kit_stage::area {instances {lef ""}} {
@@ -138,14 +155,7 @@ proc kit_stage::area {instances {lef ""}} {
     set width 0.0
     set heights {}
     foreach instance $instances {
-        set cell [lindex $instance 2]
-        if {![regexp "(?:^|\\n)MACRO $cell\\s*\\n(.*?)\\nEND $cell\\M" $text -> body]} {
-            error "[file tail $lef] has no MACRO $cell"
-        }
-        if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> x y]
-                || ![string is double -strict $x] || ![string is double -strict $y]} {
-            error "[file tail $lef] gives $cell no readable SIZE"
-        }
+        lassign [size $text [file tail $lef] [lindex $instance 2]] x y
         set width [expr {$width + $x}]
         lappend heights $y
     }
@@ -156,11 +166,57 @@ proc kit_stage::area {instances {lef ""}} {
     return [list $width $height [expr {$width * $height}]]
 }
 
+# LEF of sw_rstage: the committed one, else the one the build wrote
+proc kit_stage::rstage_lef {{top ""}} {
+    variable root
+    if {$top eq ""} {
+        set top $root
+    }
+    foreach path [list [file join lef sw_rstage.lef] [file join build lef sw_rstage.lef]] {
+        if {[file exists [file join $top $path]]} {
+            return $path
+        }
+    }
+    error "no LEF of sw_rstage: neither lef/sw_rstage.lef nor build/lef/sw_rstage.lef exists"
+}
+
+# {width height area path} of sw_rstage from its LEF
+proc kit_stage::rstage_area {{top ""}} {
+    variable root
+    if {$top eq ""} {
+        set top $root
+    }
+    set path [rstage_lef $top]
+    if {[catch {open [file join $top $path]} channel]} {
+        error "cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    lassign [size $text $path sw_rstage] width height
+    list $width $height [expr {$width * $height}] $path
+}
+
 # decks
 
-proc kit_stage::includes {header netlist} {
+# The kit stage is also the ring load of sw_rstage, so its file is always
+# included.
+proc kit_stage::includes {header netlist {rstage ""}} {
     variable stage
-    list ".include \"$header\"" ".include \"$netlist\"" ".include \"$stage\""
+    set lines [list ".include \"$header\"" ".include \"$netlist\""]
+    if {$rstage ne ""} {
+        lappend lines ".include \"$rstage\""
+    }
+    lappend lines ".include \"$stage\""
+}
+
+# instance of a stage on nets F R Y RST LD and its supply; sw_rstage's K
+# pins are left open on nets of their own
+proc kit_stage::dut {kind name f r y reset load supply} {
+    switch -- $kind {
+        kit {return "$name $f $r $y $reset $load $supply 0 kit_stage"}
+        rstage {return "$name $f $r $y ${name}_ks ${name}_kz $reset $load $supply 0 sw_rstage"}
+    }
+    error "no stage '$kind': kit or rstage"
 }
 
 proc kit_stage::rail {bit} {
@@ -168,11 +224,13 @@ proc kit_stage::rail {bit} {
 }
 
 # F to Y at both loads and the energy of each edge
-proc kit_stage::deck {corner header netlist} {
+proc kit_stage::deck {corner header netlist {kind kit} {rstage ""}} {
     variable loads
     variable load_ff
+    variable stages
 
-    set lines [list "* kit_stage delays and energies at $corner" {*}[includes $header $netlist] "" \
+    set lines [list "* [dict get $stages $kind] delays and energies at $corner" \
+        {*}[includes $header $netlist $rstage] "" \
         ".param tr=20p" "vdd vdd 0 {vdd}" "" \
         "* R falls at 0.5 ns and F rises at 2 ns: Y falls. R rises at 5 ns and F" \
         "* falls at 7 ns: Y rises. The sources carry F and R inverted." \
@@ -185,7 +243,7 @@ proc kit_stage::deck {corner header netlist} {
             "xforward_$load f_$load forward_source vdd 0 sg13g2_inv_1" \
             "xreverse_$load r_$load reverse_source vdd 0 sg13g2_inv_1" \
             "vstage_$load supply_$load 0 {vdd}" \
-            "xdut_$load f_$load r_$load y_$load 0 0 supply_$load 0 kit_stage"
+            [dut $kind xdut_$load f_$load r_$load y_$load 0 0 supply_$load]
     }
     lappend lines "" "* ring load: the F input of a next stage and the R input of a previous one" \
         "xnext y_ring 0 next_ring 0 0 vdd 0 kit_stage" \
@@ -234,17 +292,22 @@ proc kit_stage::deck {corner header netlist} {
 # rails that hold them, which a neighbour's supply gives in a ring.
 # With several instances in one circuit ngspice fell back to gmin stepping
 # and lost the .nodeset, so that every hold state settled with Y high.
-proc kit_stage::leak_deck {corner header netlist} {
+proc kit_stage::leak_deck {corner header netlist {kind kit} {rstage ""}} {
     variable states
-    set lines [list "* kit_stage leakage at $corner" {*}[includes $header $netlist] "" \
+    variable stages
+    set nodeset "v(y)={held*vdd}"
+    if {$kind eq "kit"} {
+        append nodeset " v(xdut.yc)={held*vdd}"
+    }
+    set lines [list "* [dict get $stages $kind] leakage at $corner" {*}[includes $header $netlist $rstage] "" \
         ".param forward=0 reverse=0 reset=0 load=0 held=0" \
         "vleak supply 0 {vdd}" \
         "vforward f 0 {forward*vdd}" \
         "vreverse r 0 {reverse*vdd}" \
         "vreset rst 0 {reset*vdd}" \
         "vload ld 0 {load*vdd}" \
-        "xdut f r y rst ld supply 0 kit_stage" \
-        ".nodeset v(y)={held*vdd} v(xdut.yc)={held*vdd}" "" ".control"]
+        [dut $kind xdut f r y rst ld supply] \
+        ".nodeset $nodeset" "" ".control"]
     dict for {state setting} $states {
         lassign $setting f r reset load held
         lappend lines "alterparam forward=$f" "alterparam reverse=$r" "alterparam reset=$reset" \
@@ -283,11 +346,12 @@ proc kit_stage::leak_names {} {
 }
 
 # truth-table transient, one step every step_s
-proc kit_stage::truth_deck {title includes} {
+proc kit_stage::truth_deck {title includes {kind kit}} {
     variable steps
     variable step_s
+    variable stages
 
-    set lines [list "* kit_stage truth table, $title" {*}$includes "" \
+    set lines [list "* [dict get $stages $kind] truth table, $title" {*}$includes "" \
         ".param tr=20p" "vdd vdd 0 {vdd}"]
     foreach pin {rst ld f r} column {0 1 2 3} {
         set points [list 0 [rail [lindex $steps 0 $column]]]
@@ -303,7 +367,7 @@ proc kit_stage::truth_deck {title includes} {
         }
         lappend lines "v$pin $pin 0 pwl([join $points])"
     }
-    lappend lines "xdut f r y rst ld vdd 0 kit_stage" "" \
+    lappend lines [dut $kind xdut f r y rst ld vdd] "" \
         ".control" "tran 10p [format %.6g [expr {[llength $steps] * $step_s}]]"
     for {set index 0} {$index < [llength $steps]} {incr index} {
         set at [format %.6g [expr {($index + 1) * $step_s - 50e-12}]]
@@ -611,16 +675,61 @@ proc kit_stage::netlist {path} {
     write $path $text
 }
 
+# sw_rstage's extracted netlist
+proc kit_stage::rstage_netlist {} {
+    variable root
+    set path [file join $root build extracted sw_rstage.spice]
+    if {![file readable $path]} {
+        error "cannot read [file join build extracted sw_rstage.spice]: make rstage extracts sw_rstage"
+    }
+    return $path
+}
+
+# The stand-in for an extraction is xschem's netlist, copied.
+proc kit_stage::netlist_source {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path: $channel"
+    }
+    set first [gets $channel]
+    close $channel
+    expr {[string match {\*\* sch_path:*} $first] ? "schematic" : "extracted"}
+}
+
+# Figures of one stage at one corner from its three runs, named by prefix:
+# the truth table first, then delay, energy and leakage.
+proc kit_stage::stage_figures {corner folder outputs prefix vdd} {
+    if {[catch {truth_check [values [dict get $outputs ${prefix}truth] [truth_names]] $vdd} wrong]} {
+        error "$corner truth table: $wrong, see [file join $folder ${prefix}truth ${prefix}truth.log]"
+    }
+    if {[llength $wrong]} {
+        error "$corner truth table: [join $wrong {; }]"
+    }
+
+    set values [dict create]
+    foreach name {measure leak} list {names leak_names} {
+        if {[catch {values [dict get $outputs $prefix$name] [$list]} read]} {
+            error "$corner: $read, see [file join $folder $prefix$name $prefix$name.log]"
+        }
+        set values [dict merge $values $read]
+    }
+    if {[catch {figures $values $vdd} figures]} {
+        error "$corner: $figures, see [file join $folder]"
+    }
+    return $figures
+}
+
 # One run folder a corner with a folder for each deck, all side by side.
-# Returns {corner figures}.
+# Returns {corner figures}, with sw_rstage's under the key rstage.
 proc kit_stage::measure {corners} {
     variable root
     set decks {truth measure leak}
+    set rstage_decks [lmap name $decks {string cat rstage_ $name}]
+    set rstage [rstage_netlist]
     set runs {}
     foreach corner $corners {
         set folder [file join $root build kit_stage $corner]
         file delete -force $folder
-        foreach name $decks {
+        foreach name [concat $decks $rstage_decks] {
             file mkdir [file join $folder $name]
         }
         set header [file join $folder header.spice]
@@ -630,7 +739,11 @@ proc kit_stage::measure {corners} {
         write [file join $folder truth truth.cir] [truth_deck "extracted cells at $corner" [includes $header $netlist]]
         write [file join $folder measure measure.cir] [deck $corner $header $netlist]
         write [file join $folder leak leak.cir] [leak_deck $corner $header $netlist]
-        foreach name $decks {
+        write [file join $folder rstage_truth rstage_truth.cir] \
+            [truth_deck "extracted cells at $corner" [includes $header $netlist $rstage] rstage]
+        write [file join $folder rstage_measure rstage_measure.cir] [deck $corner $header $netlist rstage $rstage]
+        write [file join $folder rstage_leak rstage_leak.cir] [leak_deck $corner $header $netlist rstage $rstage]
+        foreach name [concat $decks $rstage_decks] {
             lappend runs [list [file join $folder $name] $name.cir]
         }
     }
@@ -642,32 +755,15 @@ proc kit_stage::measure {corners} {
         set folder [file join $root build kit_stage $corner]
         set vdd [dict get [ngspice::corners] $corner supply]
         set outputs [dict create]
-        set cpu 0.0
-        foreach name $decks {
+        set cpu [dict create kit 0.0 rstage 0.0]
+        foreach name [concat $decks $rstage_decks] {
             lassign [dict get $results [file join $folder $name]] output seconds
             dict set outputs $name $output
-            set cpu [expr {$cpu + $seconds}]
+            set kind [expr {$name in $rstage_decks ? "rstage" : "kit"}]
+            dict set cpu $kind [expr {[dict get $cpu $kind] + $seconds}]
         }
-
-        # function first
-        if {[catch {truth_check [values [dict get $outputs truth] [truth_names]] $vdd} wrong]} {
-            error "$corner truth table: $wrong, see [file join $folder truth truth.log]"
-        }
-        if {[llength $wrong]} {
-            error "$corner truth table: [join $wrong {; }]"
-        }
-
-        # figures
-        set values [dict create]
-        foreach name {measure leak} list {names leak_names} {
-            if {[catch {values [dict get $outputs $name] [$list]} read]} {
-                error "$corner: $read, see [file join $folder $name $name.log]"
-            }
-            set values [dict merge $values $read]
-        }
-        if {[catch {figures $values $vdd} figures]} {
-            error "$corner: $figures, see [file join $folder]"
-        }
+        set figures [stage_figures $corner $folder $outputs "" $vdd]
+        set rstage_figures [stage_figures "$corner sw_rstage" $folder $outputs rstage_ $vdd]
 
         # Liberty cross-check
         set setting [dict get [ngspice::corners] $corner]
@@ -676,7 +772,9 @@ proc kit_stage::measure {corners} {
         dict set figures liberty $liberty
         dict set figures library [file tail $library]
         dict set figures xcheck [leakage_check [dict get $figures leakage] [dict remove $liberty cells]]
-        dict set figures cpu $cpu
+        dict set figures cpu [dict get $cpu kit]
+        dict set rstage_figures cpu [dict get $cpu rstage]
+        dict set figures rstage $rstage_figures
         dict set found $corner $figures
     }
     return $found
@@ -702,7 +800,60 @@ proc kit_stage::report {corner figures} {
         [format "%s liberty_cells_pw = %.4g" $corner [dict get $figures liberty cells]] \
         [format "%s leak_xcheck_ratio = %.3f" $corner [dict get $figures xcheck]] \
         [format "%s cpu_s = %.1f" $corner [dict get $figures cpu]]
+
+    # sw_rstage
+    set rstage [dict get $figures rstage]
+    foreach load $loads {
+        foreach name [lrange [load_names $load] 0 3] {
+            lappend lines [format "%s rstage_%s = %.4g" $corner $name [dict get $rstage values $name]]
+        }
+    }
+    set worst [dict get $rstage worst]
+    lappend lines "$corner rstage_leak_worst = $worst" \
+        [format "%s rstage_leak_worst_pw = %.4g" $corner [dict get $rstage leakage $worst]] \
+        [format "%s rstage_cpu_s = %.1f" $corner [dict get $rstage cpu]]
     return [join $lines \n]
+}
+
+# Rows of the comparison, {figure corner kit_stage sw_rstage ratio}: area,
+# then each corner's delays, energies and worst leakage.
+proc kit_stage::comparison {corners results area rstage_area} {
+    variable load_ff
+    set rows {}
+    foreach {label kit ours} [list "Area (um2)" [lindex $area 2] [lindex $rstage_area 2] \
+            "Width (um)" [lindex $area 0] [lindex $rstage_area 0]] {
+        lappend rows [list $label all [format %.2f $kit] [format %.2f $ours] [ratio $kit $ours $label]]
+    }
+    foreach corner $corners {
+        set kit [dict get $results $corner]
+        set rstage [dict get $kit rstage]
+        foreach {label name format} {
+            "F to Y, Y falling (ps)" fall_ps %.1f
+            "F to Y, Y rising (ps)" rise_ps %.1f
+            "Energy, Y falling (fJ)" energy_fall_fj %.2f
+            "Energy, Y rising (fJ)" energy_rise_fj %.2f
+        } {
+            foreach load {ring cap} load_label [list "kit ring load" "$load_ff fF"] {
+                set theirs [dict get $kit values ${load}_$name]
+                set ours [dict get $rstage values ${load}_$name]
+                lappend rows [list "$label, $load_label" $corner [format $format $theirs] [format $format $ours] \
+                    [ratio $theirs $ours "$label at $corner"]]
+            }
+        }
+        set theirs [dict get $kit leakage [dict get $kit worst]]
+        set ours [dict get $rstage leakage [dict get $rstage worst]]
+        lappend rows [list "Leakage, worst state (pW)" $corner [format %.1f $theirs] [format %.1f $ours] \
+            [ratio $theirs $ours "leakage at $corner"]]
+    }
+    return $rows
+}
+
+# sw_rstage over the kit stage
+proc kit_stage::ratio {kit ours what} {
+    if {$kit <= 0} {
+        error "$what of the kit stage is $kit, which nothing can be compared with"
+    }
+    format %.3f [expr {$ours / double($kit)}]
 }
 
 proc kit_stage::state_label {state} {
@@ -714,7 +865,7 @@ proc kit_stage::state_label {state} {
     return "hold, F $f, R $r, Y $held"
 }
 
-proc kit_stage::page_text {corners results area command revision} {
+proc kit_stage::page_text {corners results area command revision rstage_area rstage_source} {
     variable states
     variable load_ff
     variable factor
@@ -778,7 +929,9 @@ proc kit_stage::page_text {corners results area command revision} {
         [page::wrap "Written by $command at commit $revision. The bench runs on the kit\
             cells as signoff extract writes them, with three ngspice runs at each\
             corner, all side by side: the truth table, the transient for delay and\
-            energy, and the operating points for leakage. Before any figure is\
+            energy, and the operating points for leakage. sw_rstage has three runs\
+            of its own beside them, so that its presence leaves the kit stage's\
+            figures as they are. Before any figure is\
             taken, the truth table must pass: with RST low Y falls on F\
             high and R low, rises on F low and R high, and holds in the other two\
             input states with either Y; with RST high Y follows LD whatever F and R\
@@ -821,6 +974,34 @@ proc kit_stage::page_text {corners results area command revision} {
             the largest ratio of the bench to the Liberty or its inverse."] "" \
         [page::table {Corner {Worst state} {Worst (pW)} {Sum of cell_leakage_power (pW)} \
             {Largest ratio} {CPU (s)}} $summary_rows] ""]
+
+    # sw_rstage against the kit stage
+    lassign $rstage_area rstage_width rstage_height rstage_square rstage_lef
+    set netlist [expr {$rstage_source eq "extracted"
+        ? "its netlist as signoff extract writes it"
+        : "xschem's schematic netlist, standing in for its extraction"}]
+    set worst_states {}
+    foreach corner $corners {
+        lappend worst_states "at $corner the kit stage leaks most in\
+            [state_label [dict get $results $corner worst]] and sw_rstage in\
+            [state_label [dict get $results $corner rstage worst]]"
+    }
+    set rstage_cpu {}
+    foreach corner $corners {
+        set seconds [format %.1f [dict get $results $corner rstage cpu]]
+        lappend rstage_cpu [expr {[llength $rstage_cpu] ? "$seconds s at $corner" : "$seconds s of CPU at $corner"}]
+    }
+    lappend lines "sw_rstage against the kit stage" "-------------------------------" "" \
+        [page::wrap "sw_rstage runs the same three decks at the same loads: the truth table,\
+            which it must pass before any figure is taken, the delays and energies\
+            with its KS and KZ pins open, and the operating points of the same six\
+            states. It runs on $netlist. Its area is the SIZE in $rstage_lef,\
+            [format %.2f $rstage_width] um by [format %.2f $rstage_height] um. Its\
+            leakage is taken as the kit stage's is, and the worst of the six states\
+            is compared; [join $worst_states {, and }]. The ratio is sw_rstage's\
+            figure over the kit stage's. Its three runs took [join $rstage_cpu { and }]."] "" \
+        [page::table {Figure Corner kit_stage sw_rstage {sw_rstage over kit_stage}} \
+            [comparison $corners $results $area $rstage_area]] ""
     return [join $lines \n]
 }
 
@@ -835,6 +1016,10 @@ proc kit_stage::main {arguments} {
     set corners [dict get $settings corners]
     set area [area [instances]]
     puts [format "area_um2 = %.2f (width %.2f um)" [lindex $area 2] [lindex $area 0]]
+    set rstage_area [rstage_area]
+    puts [format "rstage_area_um2 = %.2f (width %.2f um, from %s)" [lindex $rstage_area 2] \
+        [lindex $rstage_area 0] [lindex $rstage_area 3]]
+    set rstage_source [netlist_source [rstage_netlist]]
     set results [measure $corners]
     foreach corner $corners {
         puts [report $corner [dict get $results $corner]]
@@ -845,7 +1030,8 @@ proc kit_stage::main {arguments} {
         if {$corners ne [dict keys [ngspice::corners]]} {
             set command "tclsh bench/kit_stage.tcl -report -corners \"$corners\""
         }
-        write [file join $root $page] [page_text $corners $results $area "``$command``" $revision]\n
+        write [file join $root $page] [page_text $corners $results $area "``$command``" $revision \
+            $rstage_area $rstage_source]\n
         puts "wrote $page"
     }
 }

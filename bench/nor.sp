@@ -1,4 +1,4 @@
-* sw_norl and sw_norr, set and reset delay against the wait before the F edge
+* sw_norl, sw_norr and sw_rstage, set and reset delay against the wait before the F edge
 
 .param tr=20p
 vdd vdd 0 {vdd}
@@ -25,16 +25,21 @@ xreverseleft rl reverse_source vdd 0 sg13g2_inv_1
 xforwardleft fl forward_source vdd 0 sg13g2_inv_1
 xreverseright rr reverse_source vdd 0 sg13g2_inv_1
 xforwardright fr forward_source vdd 0 sg13g2_inv_1
+xreverserstage rrs reverse_source vdd 0 sg13g2_inv_1
+xforwardrstage frs forward_source vdd 0 sg13g2_inv_1
 
-* stages under test
+* stages under test, sw_rstage with RST and LD low
 xleft fl rl yl ksl kzl vdd 0 sw_norl
 xright fr rr yr ksr kzr vdd 0 sw_norr
+xrstage frs rrs yrs ksrs kzrs 0 0 vdd 0 sw_rstage
 
 * ring loads: the F input of a next stage and the R input of a previous one
 xleftnext yl 0 yleftnext ksleftnext kzleftnext vdd 0 sw_norl
 xleftprevious 0 yl yleftprevious ksleftprevious kzleftprevious vdd 0 sw_norl
 xrightnext yr 0 yrightnext ksrightnext kzrightnext vdd 0 sw_norr
 xrightprevious 0 yr yrightprevious ksrightprevious kzrightprevious vdd 0 sw_norr
+xrstagenext yrs 0 yrstagenext ksrstagenext kzrstagenext 0 0 vdd 0 sw_rstage
+xrstageprevious 0 yrs yrstageprevious ksrstageprevious kzrstageprevious 0 0 vdd 0 sw_rstage
 
 .tran 1p 17n
 .control
@@ -42,10 +47,10 @@ run
 let half = v(vdd)[0] / 2
 let early_fall = v(vdd)[0] * 0.9
 let early_rise = v(vdd)[0] * 0.1
-set sides = ( l r )
+set sides = ( l r rs )
 let index = 1
 
-foreach cell left right
+foreach cell left right rstage
   set side = $sides[$&index]
   let edge = 1
   let worst = 0
@@ -89,8 +94,15 @@ foreach cell left right
   let index = index + 1
 end
 
+* sw_rstage less sw_norl
+let rstage_minus_left_rise_ps = rstage_rise_ps - left_rise_ps
+let rstage_minus_left_fall_ps = rstage_fall_ps - left_fall_ps
+let rstage_minus_left_set_drift_ps = rstage_set_drift_ps - left_set_drift_ps
+let rstage_minus_left_reset_drift_ps = rstage_reset_drift_ps - left_reset_drift_ps
+print rstage_minus_left_rise_ps rstage_minus_left_fall_ps rstage_minus_left_set_drift_ps rstage_minus_left_reset_drift_ps
+
 * raw file for tools/nor_xcheck.py
 set filetype=ascii
-write nor.raw v(vdd) v(fl) v(rl) v(fr) v(rr) v(yl) v(yr) v(ksl) v(ksr) v(kzl) v(kzr) v(xleft.s) v(xleft.z) v(xright.s) v(xright.z)
+write nor.raw v(vdd) v(fl) v(rl) v(fr) v(rr) v(frs) v(rrs) v(yl) v(yr) v(yrs) v(ksl) v(ksr) v(ksrs) v(kzl) v(kzr) v(kzrs) v(xleft.s) v(xleft.z) v(xright.s) v(xright.z) v(xrstage.s) v(xrstage.z)
 .endc
 .end

@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] page.tcl]
 namespace eval nor_stage {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable script [file normalize [info script]]
-    variable cells {left sw_norl right sw_norr}
+    variable cells {left sw_norl right sw_norr rstage sw_rstage}
+    variable differences {rise fall set_drift reset_drift}
     variable waits {200 500 1000 2000}
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -13,6 +14,7 @@ namespace eval nor_stage {
 proc nor_stage::names {} {
     variable cells
     variable waits
+    variable differences
     set names {}
     foreach cell [dict keys $cells] {
         foreach wait $waits {
@@ -22,27 +24,37 @@ proc nor_stage::names {} {
         lappend names ${cell}_rise_ps ${cell}_fall_ps ${cell}_imbalance_pct \
             ${cell}_set_drift_ps ${cell}_reset_drift_ps
     }
+    foreach name $differences {
+        lappend names rstage_minus_left_${name}_ps
+    }
     return $names
 }
 
-# NOR deck of one corner
-proc nor_stage::deck {corner} {
+# NOR deck of one corner, on the schematic netlists and the kit's cell
+# netlist unless other netlists are given
+proc nor_stage::deck {corner {netlists {}}} {
     variable root
     variable cells
 
     set lines [list "* nor at $corner" [ngspice::header $corner]]
-    foreach cell [dict values $cells] {
-        set netlist [file join $root build xschem $cell.spice]
-        if {![file exists $netlist]} {
-            error "no schematic netlist [file join build xschem $cell.spice], run make netlists"
+    if {[llength $netlists]} {
+        foreach netlist $netlists {
+            lappend lines ".include $netlist"
         }
-        lappend lines ".include $netlist"
+    } else {
+        foreach cell [dict values $cells] {
+            set netlist [file join $root build xschem $cell.spice]
+            if {![file exists $netlist]} {
+                error "no schematic netlist [file join build xschem $cell.spice], run make netlists"
+            }
+            lappend lines ".include $netlist"
+        }
+        set library [file join [ngspice::kit] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+        if {![file exists $library]} {
+            error "no kit cell netlist $library"
+        }
+        lappend lines ".include $library"
     }
-    set library [file join [ngspice::kit] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    if {![file exists $library]} {
-        error "no kit cell netlist $library"
-    }
-    lappend lines ".include $library"
 
     set channel [open [file join $root bench nor.sp]]
     set bench [read $channel]
@@ -144,6 +156,15 @@ proc nor_stage::movement {from to format unit} {
     return "$verb from $from to $to $unit"
 }
 
+# a signed difference in words, at printed precision
+proc nor_stage::longer {difference} {
+    set size [format %.1f [expr {abs($difference)}]]
+    if {$size == 0} {
+        return "the same as"
+    }
+    return "$size ps [expr {$difference > 0 ? "longer" : "shorter"}] than"
+}
+
 # one corner's findings, in words
 proc nor_stage::findings {corner values} {
     variable cells
@@ -151,8 +172,10 @@ proc nor_stage::findings {corner values} {
     set first [lindex $waits 0]
     set last [lindex $waits end]
 
-    set clauses {}
+    set sentences {}
+    set imbalances {}
     foreach {cell name} $cells {
+        set clauses {}
         foreach {gate node k} {set S ks reset Z kz} {
             lappend clauses "the F to $node delay of $name [movement \
                 [dict get $values ${cell}_${gate}_${first}_ps] \
@@ -161,18 +184,24 @@ proc nor_stage::findings {corner values} {
                 [dict get $values ${cell}_${k}_${first}_mv] \
                 [dict get $values ${cell}_${k}_${last}_mv] %.0f mV]"
         }
+        lappend sentences [join $clauses ", and "]
+        lappend imbalances "[format %.1f [dict get $values ${cell}_imbalance_pct]] % for $name"
     }
     set waits_text "from the [nanoseconds $first] ns to the [nanoseconds $last] ns wait"
-    set text "At $corner, $waits_text, [join [lrange $clauses 0 1] ", and "]. Over the same waits\
-        [join [lrange $clauses 2 3] ", and "]. The worst rise against fall imbalance is\
-        [format %.1f [dict get $values left_imbalance_pct]] % for sw_norl and\
-        [format %.1f [dict get $values right_imbalance_pct]] % for sw_norr."
+    set text "At $corner, $waits_text, [lindex $sentences 0]. Over the same waits\
+        [lindex $sentences 1]. With RST and LD low, [lindex $sentences 2]. The worst\
+        rise against fall imbalance is [join [lrange $imbalances 0 end-1] ", "] and\
+        [lindex $imbalances end]. At the [nanoseconds $last] ns wait the rise of\
+        sw_rstage is [longer [dict get $values rstage_minus_left_rise_ps]] that of\
+        sw_norl and its fall [longer [dict get $values rstage_minus_left_fall_ps]] that\
+        of sw_norl."
     return $text
 }
 
 proc nor_stage::report {figures revision} {
     variable cells
     variable waits
+    variable differences
 
     set corner_rows {}
     dict for {corner setting} [ngspice::corners] {
@@ -186,6 +215,7 @@ proc nor_stage::report {figures revision} {
     set delay_rows {}
     set k_rows {}
     set y_rows {}
+    set difference_rows {}
     set findings {}
     dict for {corner values} $figures {
         foreach wait $waits {
@@ -210,6 +240,8 @@ proc nor_stage::report {figures revision} {
                 [format %.1f [dict get $values ${cell}_fall_ps]] \
                 [format %.1f [dict get $values ${cell}_imbalance_pct]]]
         }
+        lappend difference_rows [list $corner {*}[lmap name $differences {
+            format %.2f [dict get $values rstage_minus_left_${name}_ps]}]]
         lappend findings [page::wrap [findings $corner $values]]
     }
 
@@ -223,7 +255,9 @@ is the node between them, KS in the S gate and KZ in the Z gate. In sw_norl the
 PMOS of the forward input sits at VDD and that of the reverse input next to the
 gate output, so while the stage waits with the reverse input already low, K
 decays through the lower PMOS. sw_norr swaps the two PMOS and keeps K at VDD.
-This page measures how the wait changes the set and reset delay."] "
+sw_rstage has the gates of sw_norl and drives Y from them directly, with RST
+and LD added; here both are low. This page measures how the wait changes the
+set and reset delay."] "
 
 " [page::wrap "bench/nor.sp drives each stage with its own F and R, each edge shaped
 by sg13g2_inv_1, and loads each Y with the F input of a next and the R input
@@ -247,14 +281,14 @@ Corners
 Set and reset delay
 -------------------
 
-" [page::table {Corner {Wait (ns)} {sw_norl F to S (ps)} {sw_norr F to S (ps)} \
-        {sw_norl F to Z (ps)} {sw_norr F to Z (ps)}} $delay_rows] "
+" [page::table {Corner {Wait (ns)} {sw_norl F to S (ps)} {sw_norr F to S (ps)} {sw_rstage F to S (ps)} \
+        {sw_norl F to Z (ps)} {sw_norr F to Z (ps)} {sw_rstage F to Z (ps)}} $delay_rows] "
 
 K at the end of the wait
 ------------------------
 
 " [page::table {Corner {Wait (ns)} {sw_norl KS (mV)} {sw_norl KZ (mV)} \
-        {sw_norr KS (mV)} {sw_norr KZ (mV)}} $k_rows] "
+        {sw_norr KS (mV)} {sw_norr KZ (mV)} {sw_rstage KS (mV)} {sw_rstage KZ (mV)}} $k_rows] "
 
 Y delay
 -------
@@ -264,6 +298,11 @@ at the $longest ns wait. The imbalance is the difference of rise and fall over t
 mean, the worst of the [llength $waits] waits."] "
 
 " [page::table {Corner Cell {Rise (ps)} {Fall (ps)} {Imbalance (%)}} $y_rows] "
+
+" [page::wrap "sw_rstage less sw_norl, rise and fall at the $longest ns wait and the
+drifts from the first to the last wait:"] "
+
+" [page::table {Corner {Rise (ps)} {Fall (ps)} {Set drift (ps)} {Reset drift (ps)}} $difference_rows] "
 
 Findings
 --------

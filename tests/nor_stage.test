@@ -15,7 +15,7 @@ source [file join $nor_stage_test::root tests support.tcl]
 
 proc nor_stage_test::sample {name} {
     variable root
-    set channel [open [file join $root tests cases nor_stage_$name.out]]
+    set channel [open [file join $root tests cases nor_rstage_$name.out]]
     set text [read $channel]
     close $channel
     return $text
@@ -76,7 +76,7 @@ proc nor_stage_test::select {figures patterns} {
 
 # Waveforms with hand-chosen figures: each edge a 20 ps ramp centred on its
 # VDD/2 crossing, K holding its level while F switches. sw_norl has its worst
-# imbalance at the last wait, sw_norr at the first.
+# imbalance at the last wait, sw_norr at the first and sw_rstage at the second.
 namespace eval nor_stage_test {
     variable high 1.2
     variable end 17000
@@ -99,10 +99,18 @@ namespace eval nor_stage_test {
             rise {140 150 150 150}
             fall {170 148 156 149}
         }
+        rstage {
+            set {51.0 51.3 51.6 51.8}
+            reset {71.5 71.8 72.0 72.2}
+            ks {456 413 386 362}
+            kz {498 457 431 407}
+            rise {137 150 140 138}
+            fall {141 120 139 139}
+        }
     }
-    variable nodes {left {fl rl yl ksl kzl} right {fr rr yr ksr kzr}}
-    variable names {time v(vdd) v(fl) v(rl) v(fr) v(rr) v(yl) v(yr) v(ksl) v(ksr)
-        v(kzl) v(kzr) v(xleft.s) v(xleft.z) v(xright.s) v(xright.z)}
+    variable nodes {left {fl rl yl ksl kzl} right {fr rr yr ksr kzr} rstage {frs rrs yrs ksrs kzrs}}
+    variable names {time v(vdd) v(fl) v(rl) v(fr) v(rr) v(frs) v(rrs) v(yl) v(yr) v(yrs) v(ksl) v(ksr) v(ksrs)
+        v(kzl) v(kzr) v(kzrs) v(xleft.s) v(xleft.z) v(xright.s) v(xright.z) v(xrstage.s) v(xrstage.z)}
 }
 
 proc nor_stage_test::ramp {centre from to} {
@@ -244,15 +252,17 @@ proc nor_stage_test::synthetic_deck {waves} {
     }
 
     set lines [list "* nor_stage synthetic waves"]
-    foreach {cell name} {left sw_norl right sw_norr} {
-        lappend lines ".subckt $name F R Y KS KZ VDD VSS"
+    foreach {cell name ports} {left sw_norl {F R Y KS KZ VDD VSS} right sw_norr {F R Y KS KZ VDD VSS}
+            rstage sw_rstage {F R Y KS KZ RST LD VDD VSS}} {
+        lappend lines ".subckt $name $ports"
         foreach net {s z} {
             lappend lines "v$net $net 0 [pwl [dict get $waves v(x$cell.$net)]]"
         }
         lappend lines ".ends"
     }
-    lappend lines "xleft fl rl yl ksl kzl vdd 0 sw_norl" "xright fr rr yr ksr kzr vdd 0 sw_norr"
-    foreach node {vdd fl rl fr rr yl yr ksl ksr kzl kzr} {
+    lappend lines "xleft fl rl yl ksl kzl vdd 0 sw_norl" "xright fr rr yr ksr kzr vdd 0 sw_norr" \
+        "xrstage frs rrs yrs ksrs kzrs 0 0 vdd 0 sw_rstage"
+    foreach node {vdd fl rl fr rr frs rrs yl yr yrs ksl ksr ksrs kzl kzr kzrs} {
         lappend lines "v$node $node 0 [pwl [dict get $waves v($node)]]"
     }
     return "[join $lines \n][string range $bench $start end]"
@@ -293,11 +303,11 @@ proc nor_stage_test::synthetic {} {
 test nor_stage-1.1 {a clean run gives every figure} -body {
     set figures [nor_stage::parse [nor_stage_test::sample good] 25]
     list [dict size $figures] [dict get $figures left_set_200_ps] [dict get $figures right_kz_2000_mv]
-} -result {42 46.20284 1201.789}
+} -result {67 45.00029 1208.571}
 
 test nor_stage-1.2 {a missing figure fails} -body {
     nor_stage::parse [nor_stage_test::sample missing] 25
-} -returnCodes error -result {right_reset_1000_ps missing}
+} -returnCodes error -result {rstage_reset_1000_ps missing}
 
 test nor_stage-1.3 {a repeated figure fails} -body {
     nor_stage::parse [nor_stage_test::sample repeated] 25
@@ -305,15 +315,15 @@ test nor_stage-1.3 {a repeated figure fails} -body {
 
 test nor_stage-1.4 {a garbled value fails} -body {
     nor_stage::parse [nor_stage_test::sample garbled] 25
-} -returnCodes error -result {garbled value: left_set_2000_ps = 4.7210.69e+01}
+} -returnCodes error -result {garbled value: rstage_set_2000_ps = 5.1564.95e+01}
 
 test nor_stage-1.5 {a nan value fails} -body {
     nor_stage::parse [nor_stage_test::sample nan] 25
-} -returnCodes error -result {right_imbalance_pct is not a number: right_imbalance_pct = nan}
+} -returnCodes error -result {rstage_minus_left_rise_ps is not a number: rstage_minus_left_rise_ps = nan}
 
 test nor_stage-1.6 {an error line fails although every figure is there} -body {
     nor_stage::parse [nor_stage_test::sample error] 25
-} -returnCodes error -result {ngspice reported: Error: measure  right_fall_1000  trig(TARG) : out of interval}
+} -returnCodes error -result {ngspice reported: Error: measure  rstage_fall_1000  trig(TARG) : out of interval}
 
 test nor_stage-1.7 {an analysis at another temperature fails} -body {
     nor_stage::parse [nor_stage_test::sample good] 125
@@ -327,6 +337,10 @@ test nor_stage-1.8 {a missing schematic netlist fails before ngspice runs} -setu
 } -cleanup {
     set nor_stage::root $saved
 } -returnCodes error -result {no schematic netlist build/xschem/sw_norl.spice, run make netlists}
+
+test nor_stage-1.9 {given netlists replace the schematic ones and the kit's} -body {
+    lsearch -all -inline -regexp [split [nor_stage::deck tt {/extracted/a.spice /extracted/b.spice}] \n] {^\.include}
+} -result {{.include /extracted/a.spice} {.include /extracted/b.spice}}
 
 # report wording
 
@@ -348,7 +362,7 @@ test nor_stage-2.4 {a change just past the printed step moves} -body {
 
 test nor_stage-2.5 {findings read each cell's own figures} -body {
     nor_stage::findings tt [nor_stage::parse [nor_stage_test::sample good] 25]
-} -result {At tt, from the 0.2 ns to the 2 ns wait, the F to S delay of sw_norl rises from 46.2 to 47.2 ps while KS falls from 336 to 237 mV, and the F to Z delay of sw_norl rises from 68.5 to 69.3 ps while KZ falls from 508 to 422 mV. Over the same waits the F to S delay of sw_norr stays at 39.0 ps while KS stays at 1152 mV, and the F to Z delay of sw_norr stays at 61.2 ps while KZ stays at 1202 mV. The worst rise against fall imbalance is 4.0 % for sw_norl and 3.8 % for sw_norr.}
+} -result {At tt, from the 0.2 ns to the 2 ns wait, the F to S delay of sw_norl rises from 45.0 to 45.8 ps while KS falls from 457 to 362 mV, and the F to Z delay of sw_norl rises from 62.2 to 63.0 ps while KZ falls from 498 to 407 mV. Over the same waits the F to S delay of sw_norr falls from 38.0 to 37.9 ps while KS stays at 1165 mV, and the F to Z delay of sw_norr stays at 55.1 ps while KZ stays at 1209 mV. With RST and LD low, the F to S delay of sw_rstage rises from 50.7 to 51.6 ps while KS falls from 457 to 362 mV, and the F to Z delay of sw_rstage rises from 71.5 to 72.2 ps while KZ falls from 498 to 407 mV. The worst rise against fall imbalance is 8.8 % for sw_norl, 8.9 % for sw_norr and 3.2 % for sw_rstage. At the 2 ns wait the rise of sw_rstage is 3.9 ps shorter than that of sw_norl and its fall 12.7 ps shorter than that of sw_norl.}
 
 test nor_stage-2.6 {untracked files alone leave the commit clean} -body {
     nor_stage::tracked_changes "?? bench/nor.sp\n?? tools/nor_xcheck.py\n"
@@ -358,36 +372,48 @@ test nor_stage-2.7 {a modified tracked file marks the commit} -body {
     nor_stage::tracked_changes "?? bench/nor.sp\n M Makefile\n"
 } -result 1
 
+test nor_stage-2.8 {a positive difference is longer} -body {
+    nor_stage::longer 2.34
+} -result {2.3 ps longer than}
+
+test nor_stage-2.9 {a negative difference is shorter} -body {
+    nor_stage::longer -12.72
+} -result {12.7 ps shorter than}
+
+test nor_stage-2.10 {a difference below the printed step is none} -body {
+    nor_stage::longer -0.04
+} -result {the same as}
+
 # bench/nor.sp on hand-chosen waves
 
 test nor_stage-3.1 {deck set and reset delays} -body {
     nor_stage_test::select [nor_stage_test::synthetic] {*_set_*0_ps *_reset_*0_ps}
-} -result {46.00 68.00 46.50 68.50 47.00 69.00 47.50 69.50 39.30 61.00 39.10 61.10 39.00 61.20 38.90 61.30}
+} -result {46.00 68.00 46.50 68.50 47.00 69.00 47.50 69.50 39.30 61.00 39.10 61.10 39.00 61.20 38.90 61.30 51.00 71.50 51.30 71.80 51.60 72.00 51.80 72.20}
 
 test nor_stage-3.2 {deck K as F starts to switch} -body {
     nor_stage_test::select [nor_stage_test::synthetic] {*_ks_* *_kz_*}
-} -result {340.00 510.00 290.00 470.00 260.00 445.00 240.00 420.00 1150.00 1200.00 1151.00 1201.00 1152.00 1202.00 1153.00 1203.00}
+} -result {340.00 510.00 290.00 470.00 260.00 445.00 240.00 420.00 1150.00 1200.00 1151.00 1201.00 1152.00 1202.00 1153.00 1203.00 456.00 498.00 413.00 457.00 386.00 431.00 362.00 407.00}
 
-test nor_stage-3.3 {deck rise, fall, worst imbalance last and first, drift} -body {
+test nor_stage-3.3 {deck rise, fall, worst imbalance last, first and second, drift, sw_rstage less sw_norl} -body {
     nor_stage_test::select [nor_stage_test::synthetic] {*_rise_ps *_fall_ps *_imbalance_pct *_drift_ps}
-} -result {160.00 140.00 13.33 1.50 1.50 150.00 149.00 19.35 -0.40 0.30}
+} -result {160.00 140.00 13.33 1.50 1.50 150.00 149.00 19.35 -0.40 0.30 138.00 139.00 22.22 0.80 0.70 -22.00 -1.00 -0.70 -0.80}
 
 # numpy reading on small raw files
 
 test nor_stage-4.1 {nor_xcheck set and reset delays} -body {
     nor_stage_test::select [nor_stage_test::xcheck [nor_stage_test::raw_case good [nor_stage_test::waves]]] \
         {*_set_*0_ps *_reset_*0_ps}
-} -result {46.00 68.00 46.50 68.50 47.00 69.00 47.50 69.50 39.30 61.00 39.10 61.10 39.00 61.20 38.90 61.30}
+} -result {46.00 68.00 46.50 68.50 47.00 69.00 47.50 69.50 39.30 61.00 39.10 61.10 39.00 61.20 38.90 61.30 51.00 71.50 51.30 71.80 51.60 72.00 51.80 72.20}
 
 test nor_stage-4.2 {nor_xcheck K as F starts to switch} -body {
     nor_stage_test::select [nor_stage_test::xcheck [nor_stage_test::raw_case good [nor_stage_test::waves]]] \
         {*_ks_* *_kz_*}
-} -result {340.00 510.00 290.00 470.00 260.00 445.00 240.00 420.00 1150.00 1200.00 1151.00 1201.00 1152.00 1202.00 1153.00 1203.00}
+} -result {340.00 510.00 290.00 470.00 260.00 445.00 240.00 420.00 1150.00 1200.00 1151.00 1201.00 1152.00 1202.00 1153.00 1203.00 456.00 498.00 413.00 457.00 386.00 431.00 362.00 407.00}
 
-test nor_stage-4.3 {nor_xcheck rise, fall, worst imbalance last and first, drift} -body {
+test nor_stage-4.3 {nor_xcheck rise, fall, worst imbalance last, first and second, drift, sw_rstage less sw_norl} -body {
     nor_stage_test::select [nor_stage_test::xcheck [nor_stage_test::raw_case good [nor_stage_test::waves]]] \
         {*_rise_ps *_fall_ps *_imbalance_pct *_drift_ps}
-} -result {160.00 140.00 13.33 1.50 1.50 150.00 149.00 19.35 -0.40 0.30}
+} -result {160.00 140.00 13.33 1.50 1.50 150.00 149.00 19.35 -0.40 0.30 138.00 139.00 22.22 0.80 0.70 -22.00 -1.00 -0.70 -0.80}
 
 test nor_stage-4.4 {a missing vector fails} -body {
     nor_stage_test::xcheck [nor_stage_test::raw_case missing_vector [nor_stage_test::waves] {} v(xright.z)]
@@ -441,10 +467,11 @@ proc nor_stage_test::compare {patterns} {
             continue
         }
         set theirs [dict get $numpy $name]
-        regexp {^(left|right)_} $name -> cell
+        regexp {^(left|right|rstage)_} $name -> cell
         switch -glob -- $name {
             *_mv {set bound $level_mv}
-            *_drift_ps {set bound [expr {2 * $delay_ps}]}
+            *_minus_left_*_drift_ps {set bound [expr {4 * $delay_ps}]}
+            *_minus_left_* - *_drift_ps {set bound [expr {2 * $delay_ps}]}
             *_imbalance_pct {
                 set sum [expr {[dict get $numpy ${cell}_rise_ps] + [dict get $numpy ${cell}_fall_ps]}]
                 set bound [expr {400 * $delay_ps / $sum}]

@@ -7,7 +7,12 @@ from waveform_xcheck import XcheckError, crossing, read_raw
 
 
 WAITS = [200, 500, 1000, 2000]
-CELLS = {"left": ("fl", "rl", "yl", "ksl", "kzl"), "right": ("fr", "rr", "yr", "ksr", "kzr")}
+CELLS = {
+    "left": ("fl", "rl", "yl", "ksl", "kzl"),
+    "right": ("fr", "rr", "yr", "ksr", "kzr"),
+    "rstage": ("frs", "rrs", "yrs", "ksrs", "kzrs"),
+}
+DIFFERENCES = ["rise", "fall", "set_drift", "reset_drift"]
 
 
 def needed():
@@ -68,6 +73,8 @@ def figures(vectors):
         for gate in ("set", "reset"):
             results[f"{cell}_{gate}_drift_ps"] = (
                 results[f"{cell}_{gate}_{WAITS[-1]}_ps"] - results[f"{cell}_{gate}_{WAITS[0]}_ps"])
+    for name in DIFFERENCES:
+        results[f"rstage_minus_left_{name}_ps"] = results[f"rstage_{name}_ps"] - results[f"left_{name}_ps"]
     return results
 
 
