@@ -4,7 +4,7 @@
 # database. Call swdraft::keep_stages once the power grid is in.
 
 namespace eval swdraft {
-    variable stages {sw_cstage sw_norl sw_norr}
+    variable stages {sw_cstage sw_norl sw_norr sw_rstage}
 }
 
 # Ring stages carry Metal2 pins to their side edges. One empty site on each
