@@ -8,13 +8,13 @@ module sw_cstage (F, R, Y);
     sw_cstage_state state (Y, F, R);
 
     // cell_rise and cell_fall of each arc under its when, at the ring-neighbour
-    // point, slew 0.1278 ns and load 0.00552 pF, in swdraft_tt (1.2 V, 25 C) from
+    // point, slew 0.1270 ns and load 0.00549 pF, in swdraft_tt (1.2 V, 25 C) from
     // lib/tt/swdraft_tt.lib. An arc given for one edge has its delay for both.
     specify
         if (R == 1'b0) (F => Y) = (0.140, 0.140);
-        if (R == 1'b1) (F => Y) = (0.153, 0.153);
-        if (F == 1'b0) (R => Y) = (0.178, 0.178);
-        if (F == 1'b1) (R => Y) = (0.168, 0.168);
+        if (R == 1'b1) (F => Y) = (0.152, 0.152);
+        if (F == 1'b0) (R => Y) = (0.177, 0.177);
+        if (F == 1'b1) (R => Y) = (0.167, 0.167);
     endspecify
 endmodule
 `endcelldefine

@@ -11,13 +11,13 @@ module sw_norl (F, R, Y, KS, KZ);
     sw_norl_state state (Y, F, R);
 
     // cell_rise and cell_fall of each arc under its when, at the ring-neighbour
-    // point, slew 0.0671 ns and load 0.00843 pF, in swdraft_tt (1.2 V, 25 C) from
+    // point, slew 0.0665 ns and load 0.00834 pF, in swdraft_tt (1.2 V, 25 C) from
     // lib/tt/swdraft_tt.lib. An arc given for one edge has its delay for both.
     specify
-        if (R == 1'b0) (F => Y) = (0.221, 0.221);
-        if (R == 1'b1) (F => Y) = (0.226, 0.226);
-        if (F == 1'b0) (R => Y) = (0.271, 0.271);
-        if (F == 1'b1) (R => Y) = (0.186, 0.186);
+        if (R == 1'b0) (F => Y) = (0.220, 0.220);
+        if (R == 1'b1) (F => Y) = (0.225, 0.225);
+        if (F == 1'b0) (R => Y) = (0.270, 0.270);
+        if (F == 1'b1) (R => Y) = (0.185, 0.185);
     endspecify
 endmodule
 `endcelldefine

@@ -11,13 +11,13 @@ module sw_norr (F, R, Y, KS, KZ);
     sw_norr_state state (Y, F, R);
 
     // cell_rise and cell_fall of each arc under its when, at the ring-neighbour
-    // point, slew 0.0726 ns and load 0.00994 pF, in swdraft_tt (1.2 V, 25 C) from
+    // point, slew 0.0718 ns and load 0.00978 pF, in swdraft_tt (1.2 V, 25 C) from
     // lib/tt/swdraft_tt.lib. An arc given for one edge has its delay for both.
     specify
-        if (R == 1'b0) (F => Y) = (0.221, 0.221);
-        if (R == 1'b1) (F => Y) = (0.213, 0.213);
-        if (F == 1'b0) (R => Y) = (0.301, 0.301);
-        if (F == 1'b1) (R => Y) = (0.208, 0.208);
+        if (R == 1'b0) (F => Y) = (0.220, 0.220);
+        if (R == 1'b1) (F => Y) = (0.212, 0.212);
+        if (F == 1'b0) (R => Y) = (0.299, 0.299);
+        if (F == 1'b1) (R => Y) = (0.206, 0.206);
     endspecify
 endmodule
 `endcelldefine
