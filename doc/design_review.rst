@@ -315,6 +315,61 @@ again on the extracted netlists once its part exists.
        in the block's CDL_FILE; IQ is an internal pin, as in the kit. The
        kit's LVS deck on the whole block is not run in CI.
      - signoff rebuilt (cdl/*.cdl); tests/cdl.test; tests/liberty_views.test
+   * - 28
+     - The history effect outside K: in sw_norl, R rising makes Z fall and zb
+       rise, which couples the latch node above VDD, and only the long keeper
+       brings it back, so the rise delay moves with the lead even with K held
+       (plan, third reading, row 15). A stage that kept it would blur what
+       sw_kctl does to K in the macro.
+     - high
+     - In sw_rstage, Y itself is the latch node, driven on both edges by
+       short-channel devices and held by a short-channel keeper with a wide
+       PMOS, so no small node is left to couple. With KS and KZ held by
+       sources, its change between 0.5 and 1.5 times the macro's lead is
+       about a quarter of sw_norl's natural drafting on the fall and under
+       a thousandth of it on the rise (doc/reports/rstage.rst).
+     - rows rstage_held_rise_ratio and rstage_held_fall_ratio (bench
+       rstage, tt and ss); doc/reports/rstage.rst
+   * - 29
+     - The ring-stage width was set before sw_rstage was drawn, from the
+       kit's area a transistor; 32 transistors came to 28 sites (plan, third
+       reading, row 17).
+     - medium
+     - sw_rstage, drawn with shared diffusion, spans 12.725 um and fits in
+       27 sites. The template's width is now 27 sites, and every ring stage
+       was redrawn at it and signed off again; the plan's 28 stays as a
+       ceiling in template/check.tcl.
+     - signoff lef, drc, abutment and routed; tests/template.test, group 3
+   * - 30
+     - The upper load line on Metal3 at 3.36 um cannot take a Via2 down to
+       LD's Metal2: the landing comes 0.17 um from the Metal2 pad that the
+       power grid drops onto the VDD rail wherever a strap crosses, against
+       a 0.21 um space. The first sw_rstage layout carried that hazard.
+     - medium
+     - The load lines are on 2.10 and 2.52 um, and the template's check
+       keeps every Via2 landing under a tied-down Metal3 track clear of the
+       pad.
+     - tests/template.test, cases 4.13 and 4.14; signoff routed
+   * - 31
+     - The first extraction of sw_rstage had its z lane beside the fb lane
+       and the rb lane under Y's track: fb falling as z rose slowed the fall
+       to 22 % over the rise, and R rising dragged a held Y 10 % of VDD
+       down during reset.
+     - high
+     - The fb and rb lanes were swapped, so that z runs beside rb, which is
+       still when z rises, and fb, which moves with Y, runs beside Y. Rise
+       and fall now lie within 7 % of each other at both corners.
+     - rows delay_rstage_match (bench nor) and rstage_reset_high (bench
+       rstage)
+   * - 32
+     - Characterised after a long detour through reset, the F arcs of
+       sw_rstage waited far longer for K to decay than the stage that
+       signoff simulates from the same side state: the F to Y rise at the
+       largest slew came out 6.5 % slow in signoff's arcs check.
+     - medium
+     - The characteriser moves R one wait before each F arc, as in the ring
+       stage's cycle.
+     - signoff arcs; tests/char.test, groups 7 and 9
 
 Rows 11 to 13 come from the second reading and were found by reasoning; none
 was simulated here, because the parts they concern are not built yet. Row 14
@@ -323,8 +378,10 @@ Magic's DRC and by reading the kit's rules while drawing the NOR stages, row
 17 on the NOR bench after extraction, row 18 while characterising, row 19
 by signoff's DRC of the routed block, row 20 in Magic's log while writing the
 tiler, row 21 from the extracted rings, rows 22 and 23 on the ring
-benches, row 24 on the Charlie bench, and rows 25 to 27 by loading the
-views into OpenROAD, OpenSTA and iverilog.
+benches, row 24 on the Charlie bench, rows 25 to 27 by loading the
+views into OpenROAD, OpenSTA and iverilog, rows 28 and 29 from the plan's
+third reading, rows 30 and 31 while drawing and extracting sw_rstage, and
+row 32 in signoff's arcs check of its first Liberty.
 
 Checked and found sound in the first review: the handshake table and token
 convention, the forward input arriving last, the Left and Right mechanism,

@@ -34,11 +34,11 @@ Pins
    * - VDD
      - power
      - Metal1
-     - middle rail, 0.44 wide, centred on y 3.78, x -0.96 to 121.92
+     - middle rail, 0.44 wide, centred on y 3.78, x -0.96 to 117.60
    * - VSS
      - ground
      - Metal1
-     - two rails, 0.44 wide, centred on y 0 and 7.56, x -0.96 to 121.92
+     - two rails, 0.44 wide, centred on y 0 and 7.56, x -0.96 to 117.60
 
 The two VSS rails are joined inside the block, by a Metal3 wire at the right
 end, so either may be fed. Y0 is stage 0's net itself: any load on it slows
@@ -54,15 +54,18 @@ Size
      - Rows
      - Area
      - Of it in stages
-   * - 123.36 x 8.12 um
+   * - 119.04 x 8.12 um
      - 2, of 9 and 8 stages
-     - 986.88 um2
-     - 863.6 um2, 87.5 %
+     - 952.32 um2
+     - 832.8 um2, 87.4 %
 
 The LEF size takes in the wells' overhang at the ends and the rails' half
 width above and below; the area is signoff's lvs figure, the same for all
-three rings. The rest is the two end caps of each row and the half-stage
-gaps at the ends of the shorter row, through which the turns run.
+three rings. The rest is the two end caps of each row and the gaps at the
+ends of the shorter row, through which the turns run. The ring-stage width
+is 27 sites, so the shorter row cannot sit exactly half a stage in from each
+end: it sits 13 sites in from the left and 14 from the right, which keeps
+the tap contacts of both rows on the site grid under their shared rail.
 
 Layout
 ------
@@ -73,8 +76,9 @@ sw_tapcap's GDS as built, which it copies unchanged:
 - Row 1 holds stages 0 to 8 from left to right. Row 2 is turned by 180
   degrees about the shared VDD rail, so its stages 9 to 16 run from right to
   left, and abutment still joins each Y to the next F and the previous R.
-- Row 2 is centred under row 1, half a stage in from each end, so that the
-  two turns are equally long. Each row starts and ends with sw_tapcap.
+- Row 2 sits under row 1, 13 sites in from the left end and 14 from the
+  right, as near the middle as the site grid allows, so that the two turns
+  are about equally long. Each row starts and ends with sw_tapcap.
 - Each turn runs on the row's Metal2 tracks out past the end of row 1 and
   climbs on Metal2 over the end cap, the forward link outside the reverse
   one, both one Metal2 space clear of the last stage, whose K pins end on its

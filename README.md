@@ -11,11 +11,12 @@ in this project's terms.
 
 | Cell | What it is | Width | State |
 |---|---|---|---|
-| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 13.44 um, the ring-stage width | Signed off for the drawn and model checks, characterised, and routed in the block. Its Charlie rows pass at tt and ss. |
-| sw_norl | NOR stage, Left configuration: K decays during a wait | 13.44 um | Signed off for the drawn and model checks, characterised, and routed in the block. |
-| sw_norr | NOR stage, Right configuration: K held at VDD | 13.44 um | Signed off for the drawn and model checks, characterised, and routed in the block. |
+| sw_cstage | C-element stage: static C-element with keeper, and the inverter on R | 12.96 um, the ring-stage width | Signed off for the drawn and model checks, characterised, and routed in the block. Its Charlie rows pass at tt and ss. |
+| sw_norl | NOR stage, Left configuration: K decays during a wait | 12.96 um | Signed off for the drawn and model checks, characterised, and routed in the block. |
+| sw_norr | NOR stage, Right configuration: K held at VDD | 12.96 um | Signed off for the drawn and model checks, characterised, and routed in the block. |
+| sw_rstage | reset-loadable stage, the macro's: the sw_norl core with RST and LD | 12.96 um; it sets the ring-stage width | Signed off for the drawn and model checks, characterised with its RST and LD arcs, and routed in the block. Its reset and held-K rows pass at tt and ss. |
 | sw_tapcap | tap and end cap | 0.96 um | Signed off for the drawn checks, and the block's end cap. Its Liberty gives area only. |
-| sw_ring17c, sw_ring17l, sw_ring17r | study rings of 17 sw_cstage, sw_norl or sw_norr, folded into rows of 9 and 8; blocks with pins Y0, VDD and VSS | 123.36 um, two rows | Tiled by magic/tile.tcl and signed off for drc, lvs, pex and lef. Their ring benches pass at tt and ss. |
+| sw_ring17c, sw_ring17l, sw_ring17r | study rings of 17 sw_cstage, sw_norl or sw_norr, folded into rows of 9 and 8; blocks with pins Y0, VDD and VSS | 119.04 um, two rows | Tiled by magic/tile.tcl and signed off for drc, lvs, pex and lef. Their ring benches pass at tt and ss. |
 
 Everything else the plan names is listed in signoff/pending until it is built.
 Datasheets are in doc/cells; doc/cells/study_rings.rst describes the three
@@ -74,7 +75,9 @@ at commit c17664f took 1 min 42 s. `make test` runs the unit tests alone, `make 
 and `make cdl` copy freshly written LEF and CDL into lef/ and cdl/ for commit,
 `make pictures` renders the layout pictures of the datasheets from the built
 GDS (tools/cell_picture.py), `make kit_stage` measures the kit reference stage
-of bench/kit_stage.sp and rewrites doc/reports/kit_stage.rst, and `make reports`
+of bench/kit_stage.sp beside sw_rstage and rewrites doc/reports/kit_stage.rst,
+`make rstage` runs sw_rstage's reset, nor and held-K benches at both corners
+and rewrites doc/reports/rstage.rst, and `make reports`
 rewrites the generated pages in doc/reports from their benches.
 
 `make block` runs the OpenROAD flow on the routed block into build/block,
