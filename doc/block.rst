@@ -10,10 +10,14 @@ Design
 ------
 
 block/sw_block.v holds one five-stage ring of each stage kind: sw_cstage,
-sw_norl and sw_norr. Stage i takes F from stage i - 1 and R from stage i + 1,
-as in the study rings. Stage 0 of each ring drives an sg13g2_buf_1, whose
-output is a pin of the block. The K pins of the NOR stages stay open. The
-slices of the second release join the design as they are drawn.
+sw_norl, sw_norr and sw_rstage. Stage i takes F from stage i - 1 and R from
+stage i + 1, as in the study rings. Stage 0 of each ring drives an
+sg13g2_buf_1, whose output is a pin of the block. The K pins of the NOR
+stages stay open. The sw_rstage ring takes RST from the port rst, and kit tie
+cells give its LD inputs the pattern 1 0 1 0 0 for stages 0 to 4, which
+holds one token, between stages 3 and 4; synthesis gives each LD input a tie
+cell of its own. The other slices of the second release join the design as
+they are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -30,6 +34,12 @@ slices of the second release join the design as they are drawn.
    * - r_out
      - output
      - sg13g2_buf_1 on Y of sw_norr stage 0
+   * - s_out
+     - output
+     - sg13g2_buf_1 on Y of sw_rstage stage 0
+   * - rst
+     - input
+     - RST of every sw_rstage; high loads the pattern and halts the ring
    * - VDD, VSS
      - supply
      - the platform's power grid
@@ -91,25 +101,27 @@ buffers no port (DONT_BUFFER_PORTS).
 Ring stages carry Metal2 pins to their side edges, and two abutted stages
 would join Y of one to F or R of the other. Each step that legalises
 placement therefore gets one site of padding on both sides of sw_cstage,
-sw_norl and sw_norr. The empty sites take fill cells, which have no Metal2.
+sw_norl, sw_norr and sw_rstage. The empty sites take fill cells, which have no Metal2.
 The slices tie their own wells, so sw_tapcap appears only as the end cap.
 
 No step needed a clock, virtual or real. The clock-tree step reports that it
 finds no clock net and goes on, and timing repair finds no path to repair.
-OpenSTA finds 30 combinational loops in the rings and breaks them; the
+OpenSTA finds 40 combinational loops in the rings and breaks them; the
 block's timing is not judged.
 
 The platform's power grid puts a TopMetal1 and TopMetal2 ring around the core
 and straps 75.6 um apart, 13.6 um in from its edge, and refuses a core too
 small for them: pdngen needs more than 53.6 um each way. block/config.mk asks
-for 22 % utilisation, which gives a core 59 um across. The flow fills the rows with the kit's fill and decap cells, since
+for 22 % utilisation, which gave a core 59 um across with three rings and
+now, with four, one about 68 um across. The flow fills the rows with the kit's fill and decap cells, since
 sw_fill is not drawn yet.
 
 Results
 -------
 
-From ``make block`` and then ``signoff run signoff/swdraft.toml --only
-routed`` at commit 7169e10; the counts are read from build/block/6_final.odb.
+From ``make block`` and then ``signoff run signoff/swdraft.toml`` on the
+views of commit 6f712ae, the first with the sw_rstage ring; the counts are
+read from build/block/6_final.odb.
 
 .. list-table::
    :header-rows: 1
@@ -117,14 +129,14 @@ routed`` at commit 7169e10; the counts are read from build/block/6_final.odb.
    * - Figure
      - Value
    * - Die
-     - 94.69 um by 94.69 um
+     - 103.20 um by 103.20 um
    * - Core
-     - 59.04 um by 56.70 um, 15 rows, 3347.6 um2
+     - 67.68 um by 64.26 um, 17 rows, 4349.1 um2
    * - Cells other than fill and decap
-     - 892.7 um2, 26.7 % of the core
+     - 1168.5 um2, 26.9 % of the core
    * - signoff routed
-     - 6 of 6 items: each of the four row cells used as now drawn, KLayout
-       DRC with no violation, and LVS with 681 devices matching
+     - 7 of 7 items: each of the five row cells used as now drawn, KLayout
+       DRC with no violation, and LVS with 983 devices matching
 
 .. list-table::
    :header-rows: 1
@@ -134,43 +146,53 @@ routed`` at commit 7169e10; the counts are read from build/block/6_final.odb.
      - Area each (um2)
    * - sw_cstage
      - 5
-     - 50.80
+     - 48.99
    * - sw_norl
      - 5
-     - 50.80
+     - 48.99
    * - sw_norr
      - 5
-     - 50.80
+     - 48.99
+   * - sw_rstage
+     - 5
+     - 48.99
    * - sw_tapcap
-     - 30
+     - 34
      - 3.63
    * - sg13g2_buf_1
+     - 4
+     - 7.26
+   * - sg13g2_tiehi
+     - 2
+     - 7.26
+   * - sg13g2_tielo
      - 3
      - 7.26
    * - sg13g2_decap_8
-     - 182
+     - 234
      - 12.70
    * - sg13g2_decap_4
-     - 10
+     - 17
      - 7.26
    * - sg13g2_fill_2
-     - 12
+     - 14
      - 3.63
    * - sg13g2_fill_1
-     - 15
+     - 19
      - 1.81
 
-The detail router ended with no violation, the antenna checker found no net
+The detail router ended with no violation, global routing found no antenna
 violation, and detailed placement reported no padding violation
-(build/block/logs, 5_2_route.log and 3_5_place_dp.log of the same run).
+(build/block/logs, 5_2_route.log, 5_1_grt.log and 3_5_place_dp.log of the
+same run).
 
 .. image:: block.png
    :width: 600px
 
 The picture is written by ``make block_picture``, which renders
-build/block/6_final.gds in KLayout's batch mode. Rendered again from the build
-at 7169e10, it came out byte for byte the same. The three clusters of long cells are the
-rings; decap cells fill the rest of the rows.
+build/block/6_final.gds in KLayout's batch mode; this one is from the same
+build. The four clusters of long cells are the rings; decap cells fill the
+rest of the rows.
 
 Problems met
 ------------
