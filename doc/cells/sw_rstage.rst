@@ -225,6 +225,233 @@ do not fight. While RST is high Mksrun cuts the sense NMOS, so that the load
 PMOS need not overpower it, and the keeper writes NOT kb = LD onto Y. The
 slowest load is LD low over a high Y, through Mkfn alone.
 
+Reset and release
+-----------------
+
+bench/rstage.tcl runs eight copies of the extracted stage side by side, one
+for each LD, each Y before RST rises, and each F and R when it falls, with
+the ring neighbours' load on Y. While RST is high, F and R step through every
+pair one input at a time. The figures below are from ``signoff run
+signoff/swdraft.toml`` on the views of commit 6f712ae (bench rstage), and
+doc/reports/rstage.rst gives the same run of the bench with every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Row
+   * - RST rising to Y at VDD/2, slowest load (LD low over a high Y)
+     - 387.8 ps
+     - 637.8 ps
+     - rstage_load
+   * - Y's worst distance from LD while RST is high, from 2 ns after RST rises
+     - 7.6 %
+     - 7.8 %
+     - rstage_reset_high (at most 10 % of VDD)
+   * - RST falling to Y rising, F low and R high
+     - 224.7 ps
+     - 362.9 ps
+     - rstage_release_rise
+   * - RST falling to Y falling, F high and R low
+     - 221.7 ps
+     - 361.8 ps
+     - rstage_release_fall
+   * - Y's distance from its new rail after firing on RST
+     - 0.00 %
+     - 0.01 %
+     - rstage_release_fired (at most 10 %)
+   * - Y's worst distance from its loaded rail when RST falls and F and R do
+       not enable the stage
+     - 2.5 %
+     - 2.5 %
+     - rstage_release_held (at most 10 %)
+
+RST must stay high for 2 ns. The slowest load pulls Y low through the
+keeper's narrow NMOS alone, and at ss it was still 12 % of VDD from its rail
+1 ns after RST rose, in a run of the bench that judged Y from 1 ns on the
+layout just before the width was cut to 27 sites. doc/reports/rstage.rst
+names the case that gives each worst figure.
+
+Measured figures
+----------------
+
+From the same signoff run. bench/nor.sp runs sw_rstage, with RST and LD low,
+beside sw_norl and sw_norr, each with its own drivers and ring-neighbour
+loads; rise and fall are taken after a 2 ns wait, the drifts run from the
+0.2 ns to the 2 ns wait, and the imbalance is the worst of the four waits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sw_rstage tt
+     - sw_rstage ss
+     - less sw_norl, tt
+     - less sw_norl, ss
+     - Row
+   * - F falling to Y rising
+     - 186.8 ps
+     - 299.3 ps
+     - -11.3 ps
+     - -21.5 ps
+     - delay_rstage_rise
+   * - F rising to Y falling
+     - 199.4 ps
+     - 320.9 ps
+     - -5.6 ps
+     - -9.0 ps
+     - delay_rstage_fall
+   * - rise against fall, worst of the four waits
+     - 8.3 %
+     - 10.4 %
+     -
+     -
+     - delay_rstage_match (at most 10 %; pending at ss)
+   * - set drift
+     - 3.55 ps
+     - 11.91 ps
+     - 0.17 ps
+     - -0.23 ps
+     - delay_rstage_set_drift
+   * - reset drift
+     - 2.28 ps
+     - 11.43 ps
+     - 1.21 ps
+     - 10.75 ps
+     - delay_rstage_reset_drift
+
+sw_rstage is faster than sw_norl on both edges: the fall passes three
+inversions (the F inverter, the reset gate and the pull-down pair) instead of
+five, and the rise three as before. The fall still carries the z lane from
+the reset gate at the right to the drivers in the middle, and at the 0.2 ns
+wait at ss rise and fall differ by 10.4 %, over the 10 % of the row; after
+the 2 ns wait they differ by 6.9 %. The set drift is sw_norl's. The reset
+drift is larger than sw_norl's, most at ss. KZ carries less wiring than in
+sw_norl (0.72 fF against 1.11 fF, summed from signoff extract at 6f712ae),
+so it may decay further during a wait; we have not run the case that would
+separate that from the other differences of the reset path.
+
+History outside K
+~~~~~~~~~~~~~~~~~
+
+bench/rstage.tcl also runs sw_norl and sw_rstage at leads of 0.5, 1 and 1.5
+times the macro's lead (11/3 of sw_rstage's mean F to Y delay: 711 ps at tt,
+1141 ps at ss), once with K free and once with KS and KZ held by sources on
+their pins. sw_norl's natural drafting is its change over the leads with K
+free less its change with K held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge, corner
+     - sw_norl natural drafting
+     - sw_rstage change, K held
+     - Ratio (row: below 1)
+   * - rise, tt
+     - 1.523 ps
+     - 0.000 ps
+     - 0.0003 (rstage_held_rise_ratio)
+   * - fall, tt
+     - 0.613 ps
+     - -0.155 ps
+     - 0.253 (rstage_held_fall_ratio)
+   * - rise, ss
+     - 2.923 ps
+     - -0.002 ps
+     - 0.0006
+   * - fall, ss
+     - 1.224 ps
+     - -0.232 ps
+     - 0.190
+
+With K held, sw_norl's rise still moves by 1.1 ps at tt and 1.8 ps at ss
+over the leads, the effect that the plan describes; sw_rstage's does not
+move by a hundredth of a picosecond.
+
+Against the kit reference stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bench/kit_stage.sp builds the plan's kit reference stage from sg13g2_inv_1,
+nand2_1, o21ai_1, nand2_1 and mux2_1, giving Y = RST ? LD : Yc, and
+bench/kit_stage.tcl measures it beside sw_rstage, both extracted, at the same
+loads (doc/reports/kit_stage.rst, ``make kit_stage`` at commit 0afdf69).
+The load is the kit ring load, the F input of a next and the R input of a
+previous kit stage; leakage is the worst of the same six hold and reset
+states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Kit stage
+     - sw_rstage
+     - Ratio
+   * - Area
+     - all
+     - 47.17 um2 (12.48 um)
+     - 48.99 um2 (12.96 um)
+     - 1.04
+   * - F to Y, Y falling
+     - tt
+     - 291.6 ps
+     - 203.7 ps
+     - 0.70
+   * - F to Y, Y rising
+     - tt
+     - 222.5 ps
+     - 192.2 ps
+     - 0.86
+   * - Energy, Y falling
+     - tt
+     - 26.25 fJ
+     - 20.79 fJ
+     - 0.79
+   * - Energy, Y rising
+     - tt
+     - 45.24 fJ
+     - 52.46 fJ
+     - 1.16
+   * - Leakage, worst state
+     - tt
+     - 634.5 pW
+     - 403.1 pW
+     - 0.64
+   * - F to Y, Y falling
+     - ss
+     - 462.6 ps
+     - 326.9 ps
+     - 0.71
+   * - F to Y, Y rising
+     - ss
+     - 356.3 ps
+     - 306.7 ps
+     - 0.86
+   * - Energy, Y falling
+     - ss
+     - 21.04 fJ
+     - 16.94 fJ
+     - 0.81
+   * - Energy, Y rising
+     - ss
+     - 35.94 fJ
+     - 41.83 fJ
+     - 1.16
+   * - Leakage, worst state
+     - ss
+     - 3014.8 pW
+     - 2213.8 pW
+     - 0.73
+
+Both edges are faster than the kit stage's, and the stage leaks less, for
+4 % more area; a rising edge costs 16 % more energy, most of it in the wide
+pull-up and keeper PMOS. A column of sw_ring17 is sw_rstage with an sw_kctl
+on its right. sw_kctl is not drawn; at the 6 to 8 um that the plan
+estimates, a column comes to 18.96 to 20.96 um, 1.52 to 1.68 times the kit
+stage's 12.48 um.
+
 Timing and power
 ----------------
 
