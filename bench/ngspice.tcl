@@ -16,6 +16,18 @@ proc ngspice::check {text} {
     }
 }
 
+# figures in the order of names, each of them read
+proc ngspice::ordered {values names} {
+    set figures [dict create]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$name missing"
+        }
+        dict set figures $name [dict get $values $name]
+    }
+    return $figures
+}
+
 proc ngspice::kit {} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"

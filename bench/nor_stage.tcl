@@ -107,14 +107,7 @@ proc nor_stage::parse {text temperature} {
     if {abs([lindex $analyses 0] - $temperature) > 1e-6} {
         error "analysis ran at [lindex $analyses 0] C, not $temperature C"
     }
-    set figures [dict create]
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "$name missing"
-        }
-        dict set figures $name [dict get $values $name]
-    }
-    return $figures
+    ngspice::ordered $values $names
 }
 
 proc nor_stage::measure {corner folder} {

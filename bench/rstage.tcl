@@ -383,14 +383,7 @@ proc rstage::parse {text names} {
         }
         dict set values $name [scan $value %g]
     }
-    set figures [dict create]
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "$name missing"
-        }
-        dict set figures $name [dict get $values $name]
-    }
-    return $figures
+    ngspice::ordered $values $names
 }
 
 # key of the largest value; the first of equals

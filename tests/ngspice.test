@@ -60,4 +60,14 @@ test ngspice-2.5 {an unknown option fails} -body {
     ngspice::report_arguments bench/x.tcl {-laps 3}
 } -returnCodes error -result {usage: tclsh bench/x.tcl [-report] [-corners LIST]}
 
+# figures in order
+
+test ngspice-3.1 {figures come in the order asked, not the order read} -body {
+    ngspice::ordered {fall_ps 2.0 rise_ps 1.0} {rise_ps fall_ps}
+} -result {rise_ps 1.0 fall_ps 2.0}
+
+test ngspice-3.2 {a figure that was not read fails} -body {
+    ngspice::ordered {rise_ps 1.0} {rise_ps fall_ps}
+} -returnCodes error -result {fall_ps missing}
+
 cleanupTests
