@@ -96,18 +96,27 @@ signoff's rebuilt check compares build/lib with lib/.
 char/char.tcl runs one ngspice process a core (`nproc`), each on its own run
 folder and one slew of the grid, and prints its CPU and wall time by corner.
 `.ci/run` prints the wall time of each step. These are from
-`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 01eedf4
-with an empty HOME, while another clone ran `make ring17` and `make check` on
-four other cores of the same eight-core machine:
+`CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 083a7bc
+with an empty HOME, while a second clean clone ran the same on cores 2 and 3
+and a third ran `make ring17` and `make check` on cores 4 and 5 of the same
+eight-core machine:
 
 | Step | Wall | CPU |
 |---|---|---|
-| install and build | 11 s | |
-| characterisation, with extraction | 380 s | tt 368 s in 24 ngspice runs (190 s wall), ss 367 s in 24 (186 s wall) |
-| routed block, the OpenROAD flow | 79 s | |
-| unit tests | 124 s | |
-| signoff run, with the ring and Charlie benches | 523 s | |
-| end to end | 18 min 37 s | not measured |
+| install and build | 12 s | |
+| characterisation, with extraction | 1547 s | tt 1359 s in 32 ngspice runs (763 s wall), ss 1387 s in 32 (780 s wall) |
+| routed block, the OpenROAD flow | 113 s | |
+| unit tests | 220 s | |
+| signoff run, with the ring, Charlie and sw_rstage benches | 716 s | |
+| end to end | 43 min 28 s | not measured |
+
+The second clone, of commit 5f8a504, ended green as well, after 58 min 54 s:
+its characterisation took 2203 s and its signoff run 1054 s, with the same
+CPU within 16 %, so the three jobs slowed one another on the shared host.
+sw_rstage is most of the growth since the last release: its characterisation
+deck has 47 input edges against 8 for the other ring stages, and the
+characterisation's CPU grew from about 370 s a corner to about 1370 s; its
+reset, nor and held-K benches add to the signoff run. The whole run is over the plan's 30 minutes.
 
 The Charlie bench takes about 63 s of CPU at tt and 76 s at ss
 (doc/reports/charlie.rst).
