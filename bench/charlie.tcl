@@ -459,14 +459,10 @@ proc charlie::main {arguments} {
         local [ngspice::report_arguments bench/charlie.tcl $arguments]
         return
     }
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set: run under signoff, or give -report or -corners"
-        }
-    }
-    set folder [file normalize $::env(SIGNOFF_DIR)]
-    lassign [measure $::env(SIGNOFF_CORNER) $folder $::env(SIGNOFF_VDD) \
-        $::env(SIGNOFF_HEADER) [list $::env(SIGNOFF_NETLIST)]] figures
+    set settings [ngspice::signoff_settings "-report or -corners"]
+    set folder [file normalize [dict get $settings SIGNOFF_DIR]]
+    lassign [measure [dict get $settings SIGNOFF_CORNER] $folder [dict get $settings SIGNOFF_VDD] \
+        [dict get $settings SIGNOFF_HEADER] [list [dict get $settings SIGNOFF_NETLIST]]] figures
     puts -nonewline [report $figures]
 }
 

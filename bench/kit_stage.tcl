@@ -10,6 +10,14 @@ namespace eval kit_stage {
     # sw_cstage ring-neighbour load, fF
     variable load_ff 5.5
 
+    # timing figures of the pages: label, figure name, format
+    variable timing_figures {
+        "F to Y, Y falling (ps)" fall_ps %.1f
+        "F to Y, Y rising (ps)" rise_ps %.1f
+        "Energy, Y falling (fJ)" energy_fall_fj %.2f
+        "Energy, Y rising (fJ)" energy_rise_fj %.2f
+    }
+
     # Static states: F, R, RST, LD and the Y held. In the hold states LD is low,
     # as on the low load line. In the reset states F and R are the inverse of
     # LD, as for a stage between two neighbours loaded with the opposite value,
@@ -480,21 +488,7 @@ proc kit_stage::figures {values vdd} {
         dict set supply $state $own
         dict set leakage $state [expr {$own + [dict get $values input_${state}_pw]}]
     }
-    dict create values $values supply $supply leakage $leakage worst [worst $leakage]
-}
-
-# state of greatest value
-proc kit_stage::worst {figures} {
-    set worst ""
-    dict for {state value} $figures {
-        if {$worst eq "" || $value > [dict get $figures $worst]} {
-            set worst $state
-        }
-    }
-    if {$worst eq ""} {
-        error "no state to pick from"
-    }
-    return $worst
+    dict create values $values supply $supply leakage $leakage worst [ngspice::largest $leakage]
 }
 
 # Liberty cross-check
@@ -685,16 +679,6 @@ proc kit_stage::rstage_netlist {} {
     return $path
 }
 
-# The stand-in for an extraction is xschem's netlist, copied.
-proc kit_stage::netlist_source {path} {
-    if {[catch {open $path} channel]} {
-        error "cannot read $path: $channel"
-    }
-    set first [gets $channel]
-    close $channel
-    expr {[string match {\*\* sch_path:*} $first] ? "schematic" : "extracted"}
-}
-
 # Figures of one stage at one corner from its three runs, named by prefix:
 # the truth table first, then delay, energy and leakage.
 proc kit_stage::stage_figures {corner folder outputs prefix vdd} {
@@ -819,6 +803,7 @@ proc kit_stage::report {corner figures} {
 # then each corner's delays, energies and worst leakage.
 proc kit_stage::comparison {corners results area rstage_area} {
     variable load_ff
+    variable timing_figures
     set rows {}
     foreach {label kit ours} [list "Area (um2)" [lindex $area 2] [lindex $rstage_area 2] \
             "Width (um)" [lindex $area 0] [lindex $rstage_area 0]] {
@@ -827,12 +812,7 @@ proc kit_stage::comparison {corners results area rstage_area} {
     foreach corner $corners {
         set kit [dict get $results $corner]
         set rstage [dict get $kit rstage]
-        foreach {label name format} {
-            "F to Y, Y falling (ps)" fall_ps %.1f
-            "F to Y, Y rising (ps)" rise_ps %.1f
-            "Energy, Y falling (fJ)" energy_fall_fj %.2f
-            "Energy, Y rising (fJ)" energy_rise_fj %.2f
-        } {
+        foreach {label name format} $timing_figures {
             foreach load {ring cap} load_label [list "kit ring load" "$load_ff fF"] {
                 set theirs [dict get $kit values ${load}_$name]
                 set ours [dict get $rstage values ${load}_$name]
@@ -868,6 +848,7 @@ proc kit_stage::state_label {state} {
 proc kit_stage::page_text {corners results area command revision rstage_area rstage_source} {
     variable states
     variable load_ff
+    variable timing_figures
     variable factor
     lassign $area width height square
 
@@ -879,12 +860,7 @@ proc kit_stage::page_text {corners results area command revision rstage_area rst
     }
 
     set timing_rows {}
-    foreach {label name format} {
-        "F to Y, Y falling (ps)" fall_ps %.1f
-        "F to Y, Y rising (ps)" rise_ps %.1f
-        "Energy, Y falling (fJ)" energy_fall_fj %.2f
-        "Energy, Y rising (fJ)" energy_rise_fj %.2f
-    } {
+    foreach {label name format} $timing_figures {
         foreach load {ring cap} load_label [list "kit ring load" "$load_ff fF"] {
             set row [list "$label, $load_label"]
             foreach corner $corners {
@@ -1019,7 +995,7 @@ proc kit_stage::main {arguments} {
     set rstage_area [rstage_area]
     puts [format "rstage_area_um2 = %.2f (width %.2f um, from %s)" [lindex $rstage_area 2] \
         [lindex $rstage_area 0] [lindex $rstage_area 3]]
-    set rstage_source [netlist_source [rstage_netlist]]
+    set rstage_source [ngspice::netlist_source [rstage_netlist]]
     set results [measure $corners]
     foreach corner $corners {
         puts [report $corner [dict get $results $corner]]

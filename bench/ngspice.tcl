@@ -28,6 +28,42 @@ proc ngspice::ordered {values names} {
     return $figures
 }
 
+# key of the largest value; the first of equals
+proc ngspice::largest {values} {
+    set largest ""
+    dict for {key value} $values {
+        if {$largest eq "" || $value > [dict get $values $largest]} {
+            set largest $key
+        }
+    }
+    if {$largest eq ""} {
+        error "nothing to pick from"
+    }
+    return $largest
+}
+
+# The stand-in for an extraction is xschem's netlist, copied.
+proc ngspice::netlist_source {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path: $channel"
+    }
+    set first [gets $channel]
+    close $channel
+    expr {[string match {\*\* sch_path:*} $first] ? "schematic" : "extracted"}
+}
+
+# signoff's settings for a command bench, each of them set
+proc ngspice::signoff_settings {hint} {
+    set settings [dict create]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set: run under signoff, or give $hint"
+        }
+        dict set settings $name $::env($name)
+    }
+    return $settings
+}
+
 proc ngspice::kit {} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"

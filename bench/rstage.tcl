@@ -386,20 +386,6 @@ proc rstage::parse {text names} {
     ngspice::ordered $values $names
 }
 
-# key of the largest value; the first of equals
-proc rstage::worst {values} {
-    set worst ""
-    dict for {key value} $values {
-        if {$worst eq "" || $value > [dict get $values $worst]} {
-            set worst $key
-        }
-    }
-    if {$worst eq ""} {
-        error "nothing to pick from"
-    }
-    return $worst
-}
-
 # distance from a rail, mV, of a window's extremes
 proc rstage::distance {high low rail} {
     expr {max(abs($high - $rail), abs($low - $rail))}
@@ -434,10 +420,10 @@ proc rstage::reset_figures {values vdd} {
         }
     }
 
-    set load_case [worst $loads]
-    set high_case [worst $high]
-    set end_case [worst $ends]
-    set after_case [worst $after]
+    set load_case [ngspice::largest $loads]
+    set high_case [ngspice::largest $high]
+    set end_case [ngspice::largest $ends]
+    set after_case [ngspice::largest $after]
     dict create \
         load_ps [dict get $loads $load_case] load_case $load_case \
         high_pct [expr {[dict get $high $high_case] * 100.0 / $supply_mv}] high_case $high_case \
@@ -665,19 +651,6 @@ proc rstage::report {figures cases failures} {
 }
 
 # page
-
-# The stand-in for an extraction is xschem's netlist, copied.
-proc rstage::netlist_source {path} {
-    if {[catch {open $path} channel]} {
-        error "cannot read $path: $channel"
-    }
-    set first [gets $channel]
-    close $channel
-    if {[string match {\*\* sch_path:*} $first]} {
-        return schematic
-    }
-    return extracted
-}
 
 # a figure of the page, or none where it has no value; a value that rounds
 # to zero is shown without its sign
@@ -910,7 +883,7 @@ proc rstage::local {settings} {
         }
         set sources {}
         foreach cell [dict values $cells] {
-            lappend sources $cell [netlist_source [file join $root build extracted $cell.spice]]
+            lappend sources $cell [ngspice::netlist_source [file join $root build extracted $cell.spice]]
         }
         write [file join $root $page] [page_text $corners $results "``$command``" $revision $sources]\n
         puts "wrote $page"
@@ -925,15 +898,11 @@ proc rstage::main {arguments} {
         local [ngspice::report_arguments bench/rstage.tcl $arguments]
         return
     }
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set: run under signoff, or give -report or -corners"
-        }
-    }
-    set corner $::env(SIGNOFF_CORNER)
-    set folder [file normalize $::env(SIGNOFF_DIR)]
-    set runs [dict create $corner [list $folder $::env(SIGNOFF_VDD) \
-        [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)] ""]]
+    set settings [ngspice::signoff_settings "-report or -corners"]
+    set corner [dict get $settings SIGNOFF_CORNER]
+    set folder [file normalize [dict get $settings SIGNOFF_DIR]]
+    set runs [dict create $corner [list $folder [dict get $settings SIGNOFF_VDD] \
+        [list [dict get $settings SIGNOFF_HEADER] [dict get $settings SIGNOFF_NETLIST]] ""]]
     set result [dict get [measure $runs [expr {min(2, [ngspice::workers])}]] $corner]
     puts -nonewline [report [dict get $result figures] [dict get $result cases] [dict get $result failures]]
     if {[llength [dict get $result failures]]} {
